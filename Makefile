@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile        wenrix flow: lock, schematic, layout, signoff, check
+# ==============================================================================
+
+PYTHON  ?= python3
+SIZING  := views/tia/sizing.json
+GDS     := build/gds/tia_core.gds
+SCHEM   := views/tia/tia_core.spice
+REBUILT := build/views/tia_core.spice
+
+.PHONY: lock schematic layout signoff check clean
+
+
+# ------------------------------------------------------------------------------
+# Locked specification
+# ------------------------------------------------------------------------------
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Views from sizing.json
+# ------------------------------------------------------------------------------
+
+# The committed schematic is rendered again into build/ for the rebuilt check.
+schematic: $(REBUILT)
+
+$(REBUILT): $(SIZING) wenrix/netlist.py wenrix/templates/tia_core.spice.j2
+	$(PYTHON) -m wenrix.netlist $(SIZING) $@
+
+layout: $(GDS)
+
+$(GDS): $(SIZING) $(wildcard wenrix/layout/*.py)
+	$(PYTHON) -m wenrix.cli layout tia --sizing $(SIZING) --out $@
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: layout schematic
+	$(PYTHON) -m wenrix.cli signoff tia
+
+# Every step runs even after one fails, so CI prints the pending list and the
+# tests either way; the target fails if any step failed.
+check:
+	@failed=""; \
+	for step in layout signoff pytest; do \
+	    start=$$(date +%s); \
+	    case $$step in \
+	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
+	        signoff) signoff run signoff/tia.toml ;; \
+	        pytest)  $(PYTHON) -m pytest -q tests || [ $$? -eq 5 ] ;; \
+	    esac || failed="$$failed $$step"; \
+	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \
+	    if [ $$step = signoff ]; then echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+.. ==============================================================================
+.. doc/design_review.rst        findings on the plan and what covers each
+.. ==============================================================================
+
+=============
+Design review
+=============
+
+1 Scope
+=======
+
+The plan of the TIA, its rail and its bandgap was reviewed before any design work, and the findings below
+changed it. Each row gives the failing case, its severity, the fix now in the design or the reason for none,
+and the test or sign-off run that covers it. A row whose test does not exist yet names the step that will
+build it. Severity is high where a binding row, the sign-off or CI breaks, medium where a stretch row or a
+required feature breaks, and low for a margin risk.
+
+2 Findings of the first review
+==============================
+
+The findings R1 to R13 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single-pole loop model gave 1.18 dB peaking and 3.83 GHz at tt 27 °C, code 3, where the schematic
+       gave 0.25 dB and 3.34 GHz, and hid a sign change of Z_T at code 0.
+     - high
+     - A two-node nodal model with the inverter's admittances and C_gd as a feedback element.
+     - Not built. `wenrix size tia` will add the unit test of the model against the schematic within 5 %.
+       Until then the hand-picked sizes are judged only by the extracted ac bench under `signoff run`.
+   * - R2
+     - Table capacitances of a single finger with AD = AS = 0 left out the junctions and disagreed with the
+       AC admittances by over 20 %.
+     - high
+     - Tables from an AC admittance run of a unit finger with the layout generator's AD, AS, PD and PS.
+     - Not built. `wenrix lut` will add the test against an AC admittance run of a multi-finger device.
+   * - R3
+     - The noise prediction used b2 and b3 at the −3 dB bandwidth, 26 to 190 % above the bench's integral.
+     - medium
+     - Predict the bench's own integral from 10 kHz to 1 GHz with both halves.
+     - Not built. The stretch row noise_prediction stays pending until `wenrix size tia` writes a
+       prediction.
+   * - R4
+     - A core of 36 µA passed every linear row and gave 11.1 % THD at code 0, ss −40 °C.
+     - high
+     - Cores sized for about 150 µA or more per inverter at ss −40 °C, and gm R_F ≥ 3 at the low gain.
+     - The hand-picked sizes in views/tia/sizing.json follow the rule. The THD row waits for tran.sp and
+       stays pending.
+   * - R5
+     - Two binary legs cannot reach four evenly spaced gains.
+     - medium
+     - Three legs and a 2-to-3 thermometer decoder.
+     - Built in tia_core. The extracted ac bench measures Z_T at each gain code.
+   * - R6
+     - A transmission gate near the trip point barely conducts, and its capacitance cut code 3 bandwidth
+       from 1.19 to 0.92 GHz.
+     - high
+     - NMOS switches of nfet_01v8_lvt driven to VDD, their capacitance in the circuit.
+     - Built in tia_core. The extracted bw row at every gain code under `signoff run`. The V_SB table rows
+       come with `wenrix lut`.
+   * - R7
+     - The table grid asked for pfet_01v8_lvt at L = 0.15 µm, which the kit does not model.
+     - high
+     - A length grid per device from the kit's bins, checked before any run.
+     - Not built. `wenrix lut` will add the test of an unmodelled length.
+   * - R8
+     - IREF spans 0.57 to 1.95 of its typical value, and the rail saturates at the cold corners.
+     - medium
+     - IREF taken from the bgr schematic, and the core sized to meet every row with a saturated rail.
+     - Not built. The benches feed VDDA from an ideal source until the rail exists, and the idd row stays
+       pending.
+   * - R9
+     - R_F of res_high_po is 0.83 of nominal at ff −40 °C, 1.65 dB against a 1.5 dB margin.
+     - high
+     - R_F of res_high_po with the kit's own corner and temperature values.
+     - The zt_high row on the extracted netlist at every corner and temperature under `signoff run`.
+   * - R10
+     - The bandgap sizing reads pnp_05v5 data that no step writes.
+     - high
+     - A pnp_05v5 sweep in the tables.
+     - Not built. `wenrix lut` and `wenrix size bandgap` will add it.
+   * - R11
+     - A single-stage error amplifier leaves the saturated rail sagging, and THD rises from 4.2 to 11 %.
+     - high
+     - A two-stage error amplifier that swings to VSS, and a pass device sized with its gate at VSS.
+     - Not built. The bias rail's issue adds the loop bench.
+   * - R12
+     - Halving the input width may not fail bandwidth once distortion sets the current.
+     - high
+     - The effect of each fault is computed before it is planted, and a fault that is not caught stays
+       listed as a miss.
+     - Not built. The fault input_width_halved stays pending.
+   * - R13
+     - The CI step budgets had no slack.
+     - low
+     - Budgets restated to 45 minutes.
+     - .ci/run prints the time of each step.

@@ -1,0 +1,42 @@
+# wenrix
+
+wenrix sizes, draws and signs off the front end of an optical receiver on SKY130 (sky130_fd_pr). The front end is an inverter-based shunt-feedback transimpedance amplifier (TIA) with a 2-bit switched feedback resistor and a full replica for a pseudo-differential output. The tool turns device sizes into a SPICE schematic and a KLayout layout drawn with its own klayout.db primitives, and proves the sizes after Magic extraction with the project's ngspice benches.
+
+## 1 Commands
+
+Two commands are used. The first runs the main job, which draws the layout, renders the schematic and signs off the TIA. The second runs the tests, which also build the layout from source and run the whole sign-off.
+
+```
+make signoff
+make check
+```
+
+The set-up of a fresh machine is in .ci/run, which installs the Python packages and then runs `make check`.
+
+The make targets are listed below.
+
+| Target | Does |
+|---|---|
+| lock | copies the locked specification from ../shared/lock into signoff/ (not run in CI) |
+| schematic | renders build/views/tia_core.spice from views/tia/sizing.json |
+| layout | draws build/gds/tia_core.gds from views/tia/sizing.json |
+| signoff | `wenrix signoff tia`, which runs `signoff run signoff/tia.toml` |
+| check | layout, schematic, the whole sign-off run, the pending list, then pytest |
+
+## 2 Sign-off
+
+The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
+
+## 3 Files
+
+The repository holds the sources below. Nothing in build/ is committed.
+
+| Path | Holds |
+|---|---|
+| wenrix/ | the Python package: cli, netlist, layout/ |
+| wenrix/templates/ | jinja2 template of the schematic |
+| views/tia/ | sizing.json (the sizes) and tia_core.spice, rendered from it |
+| benches/ | ngspice benches |
+| signoff/ | tia.toml, the locked limits copies and the pending list |
+| doc/ | design_review.rst |
+| tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for patches |
