@@ -28,7 +28,7 @@ def gds_bytes(path, build):
     layout = new_layout()
     cell, _ = build(layout)
     options = db.SaveLayoutOptions()
-    options.write_timestamp = False
+    options.gds2_write_timestamps = False
     layout.write(str(path), options)
     return path.read_bytes()
 

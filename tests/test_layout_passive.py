@@ -53,7 +53,7 @@ def test_resistor_terminals():
 
 def test_resistor_gds_is_repeatable(tmp_path):
     options = db.SaveLayoutOptions()
-    options.write_timestamp = False
+    options.gds2_write_timestamps = False
     written = []
     for index in range(2):
         layout = new_layout()

@@ -50,6 +50,8 @@ DEFAULT_FLAVOUR = {"n": "nfet_01v8", "p": "pfet_01v8"}
 # contacted strip between two gates, and the spare track around a strap band
 STRIP = 2 * RULE["licon_gate"] + RULE["licon"]
 BAND_GAP = 0.20
+WIDE_BAND = 3.0      # m2.3b: bands this tall need the wide-metal spacing
+WIDE_GAP = 0.28
 
 # shortest li bar and met1 gate pad that clear li.6 and m1.6 with some margin
 LI_BAR = 0.35
@@ -348,6 +350,9 @@ def _strap(cell, layout, geometry, nets):
     via = um(RULE["via"])
     margin = rule("m_via_end")
     height = ((high - low - (len(nets) - 1) * gap) // len(nets)) // 5 * 5
+    if height >= um(WIDE_BAND):
+        gap = um(WIDE_GAP)
+        height = ((high - low - (len(nets) - 1) * gap) // len(nets)) // 5 * 5
     if height < via + 2 * margin:
         raise ValueError(f"w is too small for {len(nets)} met2 straps over the diffusion")
 

@@ -12,7 +12,7 @@ from wenrix.layout.tech import GRID, layer, um
 # ------------------------------------------------------------------------------
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-RESISTOR_MIN_LENGTH = 0.5
+RESISTOR_MIN_LENGTH = 0.51    # Magic P+poly.1a flags a shorter body
 
 # The body marker (66/13) runs exactly the schematic's l. Magic reads the
 # resistor as the marker less 0.08 um at each end and adds 0.16 um back
