@@ -66,3 +66,24 @@ def test_bad_sizing_writes_nothing(sizing, tmp_path):
     with pytest.raises(ValueError):
         tia_core.write_gds(bad, path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_switch_rings_reach_decoder_vss_on_met1(written):
+    _, layout = written
+    top = layout.top_cell()
+    shapes = top.begin_shapes_rec(layout.find_layer(*LAYERS["met1"]))
+    merged = db.Region(shapes).merged()
+
+    rings, ground = [], db.Region()
+    while not shapes.at_end():
+        polygon = shapes.shape().polygon.transformed(shapes.trans())
+        name = shapes.cell().name
+        if name.startswith("switch") and name.endswith("_guard"):
+            rings.append(polygon)
+        elif name == "decoder_ptap":
+            ground.insert(polygon)
+        shapes.next()
+
+    net = merged.interacting(ground)
+    assert rings and not ground.is_empty()
+    assert all(net.interacting(db.Region(ring)).count() for ring in rings)

@@ -47,6 +47,8 @@ DECODER_GAP  = 1000    # decoder outputs to the enable buses
 MIM_GAP      = 1000    # replica capacitor above the input trunks
 MIM_LEFT     = -500    # replica capacitor tab reaches over the centre line
 STRAP        = 1000    # met4 strap from a top plate
+TIE_WIDTH    = 1000    # met1 rail from the switch rings to the decoder VSS
+TIE_GAP      = 300     # tie rail to the output drop and enable buses
 
 # ------------------------------------------------------------------------------
 # Decoder, database units
@@ -180,7 +182,7 @@ def branch_parts(layout, sizing, index, branch):
                                     flavour=flavour(switch["model"]), name=f"switch{index}",
                                     straps=["OUT", "LEG"])
         parts["switch"] = tap.enclose(layout, device, terminals, "p", "VSS", name=f"switch{index}_ring",
-                                      met1_sides="")
+                                      met1_sides="lrt")
 
     # Drawn with w and l exchanged and then turned a quarter, so that the tab is
     # below the plate while the capm keeps the schematic's w across and l up.
@@ -207,7 +209,7 @@ def half(layout, sizing):
     cap_bottom = resistor_top + CAP_GAP
 
     x = 0
-    inputs, outputs, gates = [], [], {}
+    inputs, outputs, gates, rings = [], [], {}, []
     for parts in branches:
         resistor, resistor_ends = parts["resistor"]
         body = resistor.bbox().width()
@@ -239,7 +241,8 @@ def half(layout, sizing):
         # switch and its buses
         if "switch" in parts:
             ring, switch_pins = parts["switch"]
-            pins = moved(switch_pins, place(cell, ring, left, switch_bottom))
+            ring_trans = place(cell, ring, left, switch_bottom)
+            pins = moved(switch_pins, ring_trans)
             out_band = pick(pins, "OUT", "met2")[0]
             rect(cell, "met2", out_band.left, out_bottom, out_band.left + DROP_WIDTH, out_band.top)
             outputs.append(out_band)
@@ -256,6 +259,8 @@ def half(layout, sizing):
             rect(cell, "met2", leg_band.right - 10, leg_band.bottom, rail_x + RAIL_WIDTH // 2, leg_band.top)
             route.via_stack(cell, rail_x, leg_y, "met2", "met3")
             rail_low = min(rail_low, leg_y)
+            guard = ring.bbox_per_layer(layer(layout, "tap")).transformed(ring_trans)
+            rings.append((guard, leg_band, out_band, gate_x))
         else:
             out_y = (out_bottom + out_top) // 2
             route.via_stack(cell, rail_x, out_y, "met2", "met3", RAIL_WIDTH, OUT_WIDTH)
@@ -277,9 +282,19 @@ def half(layout, sizing):
              rail_x + RAIL_WIDTH // 2, rail_high + RAIL_WIDTH // 2)
         x += width + COLUMN_GAP
 
+    # switch rings tied below the leg bands
+    side = um(tap.TAP_WIDTH)
+    for (box, leg_band, _, _), (after, _, _, _) in zip(rings, rings[1:]):
+        rail_top = min(box.bottom + TIE_WIDTH, leg_band.bottom - TIE_GAP)
+        rect(cell, "met1", box.right - side, box.bottom, after.left + side, rail_top)
+    first, _, out_band, gate_x = rings[0]
+    reach = min(out_band.left, gate_x - BUS_WIDTH) - TIE_GAP
+    tie = rect(cell, "met1", 0, 0, reach, first.bottom + side)
+
     # buses to the edge
     right = x - COLUMN_GAP
     buses = {
+        "VSS": tie,
         "IN":  rect(cell, "met4", min(box.left for box in inputs), in_y - IN_WIDTH // 2,
                     right, in_y + IN_WIDTH // 2),
         "OUT": rect(cell, "met2", outputs[0].left, out_bottom, right, out_top),
@@ -495,6 +510,16 @@ def build(sizing):
     ring_top = ring_tap.top - um(tap.TAP_WIDTH) // 2
     route.via_stack(top, 0, ring_bottom, "li", "met1", 330, 170)
     rect(top, "met1", -STUB_WIDTH // 2, logic_ports["VSS"].bottom, STUB_WIDTH // 2, ring_bottom)
+
+    # The decoder's G0 bus runs to the p-tap's end just below it, so the
+    # rails to the p-tap rise from its bottom edge and never reach lower.
+    ground = logic_ports["VSS"]
+    for trans, sign in ((main, 1), (replica, -1)):
+        drop = half_buses["VSS"].transformed(trans)
+        outer, end = (drop.left, ground.left) if sign > 0 else (drop.right, ground.right)
+        rect(top, "met1", drop.left, ground.bottom, drop.right, drop.bottom)
+        rect(top, "met1", outer, ground.bottom, end, ground.bottom + TIE_WIDTH)
+        rect(top, "met1", end - 200, ground.bottom, end + 200, ground.top)
 
     # replica input capacitor
     cap = sizing["replica_cap"]
