@@ -5,11 +5,10 @@
 PYTHON  ?= python3
 SIZING  := views/tia/sizing.json
 GDS     := build/gds/tia_core.gds
-SCHEM   := views/tia/tia_core.spice
+LUT     := build/lut
 REBUILT := build/views/tia_core.spice
 
-.PHONY: lock schematic layout signoff check clean
-
+.PHONY: lock lut schematic layout signoff check clean
 
 # ------------------------------------------------------------------------------
 # Locked specification
@@ -17,6 +16,13 @@ REBUILT := build/views/tia_core.spice
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+lut:
+	$(PYTHON) -m wenrix.cli lut --corner tt,ss,ff --out $(LUT)
 
 # ------------------------------------------------------------------------------
 # Views from sizing.json
@@ -44,9 +50,10 @@ signoff: layout schematic
 # tests either way; the target fails if any step failed.
 check:
 	@failed=""; \
-	for step in layout signoff pytest; do \
+	for step in lut layout signoff pytest; do \
 	    start=$$(date +%s); \
 	    case $$step in \
+	        lut)     $(MAKE) --no-print-directory lut ;; \
 	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
 	        signoff) signoff run signoff/tia.toml ;; \
 	        pytest)  $(PYTHON) -m pytest -q tests || [ $$? -eq 5 ] ;; \

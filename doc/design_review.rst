@@ -41,7 +41,8 @@ The findings R1 to R13 are listed below.
        AC admittances by over 20 %.
      - high
      - Tables from an AC admittance run of a unit finger with the layout generator's AD, AS, PD and PS.
-     - Not built. `wenrix lut` will add the test against an AC admittance run of a multi-finger device.
+     - tests/test_tables.py compares C_gg, C_gs, C_gd, C_dg and C_dd of the tables with an AC admittance
+       run of a four-finger device at 100 MHz, within 5 % (measured within 0.01 % at tt 27 °C).
    * - R3
      - The noise prediction used b2 and b3 at the −3 dB bandwidth, 26 to 190 % above the bench's integral.
      - medium
@@ -64,13 +65,15 @@ The findings R1 to R13 are listed below.
        from 1.19 to 0.92 GHz.
      - high
      - NMOS switches of nfet_01v8_lvt driven to VDD, their capacitance in the circuit.
-     - Built in tia_core. The extracted bw row at every gain code under `signoff run`. The V_SB table rows
-       come with `wenrix lut`.
+     - Built in tia_core. The extracted bw row at every gain code under `signoff run`. The tables hold
+       nfet_01v8_lvt at V_SB of 0, 0.4 and 0.8 V, and tests/test_tables.py checks that its threshold rises
+       with V_SB (74 mV at 0.8 V, tt 27 °C).
    * - R7
      - The table grid asked for pfet_01v8_lvt at L = 0.15 µm, which the kit does not model.
      - high
      - A length grid per device from the kit's bins, checked before any run.
-     - Not built. `wenrix lut` will add the test of an unmodelled length.
+     - tests/test_lut.py asks for pfet_01v8_lvt at L = 0.15 µm and must see a one-line error before any run;
+       every grid length is checked against the kit's bins. CI prints the lut step's time.
    * - R8
      - IREF spans 0.57 to 1.95 of its typical value, and the rail saturates at the cold corners.
      - medium
@@ -86,7 +89,8 @@ The findings R1 to R13 are listed below.
      - The bandgap sizing reads pnp_05v5 data that no step writes.
      - high
      - A pnp_05v5 sweep in the tables.
-     - Not built. `wenrix lut` and `wenrix size bandgap` will add it.
+     - The tables hold V_BE of pnp_05v5 against emitter current at every corner and temperature, and
+       tests/test_tables.py checks its sense and units against the kit. `wenrix size bandgap` is not built.
    * - R11
      - A single-stage error amplifier leaves the saturated rail sagging, and THD rises from 4.2 to 11 %.
      - high

@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import argparse
+import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 KITS = ("sky130",)
@@ -34,6 +36,29 @@ def command_layout(args):
     return 0
 
 
+def command_lut(args):
+    from wenrix import kits, lut
+
+    kit = kits.kit(args.kit)
+    corners = lut.parse_corners(args.corner, kit)
+    temps = lut.parse_temps(args.temp)
+    start = time.monotonic()
+    try:
+        paths = lut.build(args.kit, corners, temps, Path(args.out), jobs=args.jobs)
+    except lut.LutError as error:
+        print(f"wenrix lut: {error}", file=sys.stderr)
+        return 1
+    elapsed = time.monotonic() - start
+
+    total = 0
+    for path in paths:
+        size = path.stat().st_size
+        total += size
+        print(f"{path}  {size / 1e6:6.2f} MB")
+    print(f"wenrix lut: {len(paths)} tables, {total / 1e6:.1f} MB, wall time {elapsed:.0f} s")
+    return 0
+
+
 def command_signoff(args):
     # The verdict is signoff's own: its output and exit code pass through unchanged.
     return subprocess.run(["signoff", "run", f"signoff/{args.block}.toml"]).returncode
@@ -53,6 +78,16 @@ def parser():
     layout.add_argument("--sizing", default="views/tia/sizing.json")
     layout.add_argument("--out", default="build/gds/tia_core.gds")
     layout.set_defaults(run=command_layout)
+
+    lut = commands.add_parser("lut", help="sweep the kit's devices into tables")
+    lut.add_argument("--corner", default="tt,ss,ff")
+    lut.add_argument("--temp", default="-40,27,125")
+    lut.add_argument("--kit", default="sky130")
+    lut.add_argument("--out", default="build/lut")
+    lut.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once")
+    # Lets "--temp -40,27" through, which argparse would take for an option.
+    lut._negative_number_matcher = re.compile(r"^-\d[\d.,-]*$")
+    lut.set_defaults(run=command_lut)
 
     signoff = commands.add_parser("signoff", help="run signoff on a block, verdict unchanged")
     signoff.add_argument("block", choices=BLOCKS)

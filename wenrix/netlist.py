@@ -10,6 +10,8 @@ from pathlib import Path
 
 import jinja2
 
+from wenrix.layout.mos import STRIP
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 DECODER_NFET = "sky130_fd_pr__nfet_01v8"
@@ -17,10 +19,10 @@ DECODER_PFET = "sky130_fd_pr__pfet_01v8"
 LEG_COUNT    = 3
 FINGER_UNIT  = 4      # ABBA units of the matched rows
 
-# Drain and source of one finger take half of a contacted 0.29 um diffusion
-# strip, as in a shared-diffusion row; the kit's default of zero drops the
-# junction capacitance altogether.
-DIFFUSION_STRIP = 0.29
+# Drain and source of one finger take half of a contacted diffusion strip of
+# the layout's rows; the kit's default of zero drops the junction capacitance
+# altogether.
+DIFFUSION_STRIP = STRIP
 
 # key path, expected type; "number" is a positive int or float
 SCHEMA = [

@@ -18,10 +18,11 @@ The make targets are listed below.
 | Target | Does |
 |---|---|
 | lock | copies the locked specification from ../shared/lock into signoff/ (not run in CI) |
+| lut | `wenrix lut --corner tt,ss,ff`, the device tables in build/lut |
 | schematic | renders build/views/tia_core.spice from views/tia/sizing.json |
 | layout | draws build/gds/tia_core.gds from views/tia/sizing.json |
 | signoff | `wenrix signoff tia`, which runs `signoff run signoff/tia.toml` |
-| check | layout, schematic, the whole sign-off run, the pending list, then pytest |
+| check | lut, layout, schematic, the whole sign-off run, the pending list, then pytest |
 
 ## 2 Sign-off
 
@@ -33,10 +34,10 @@ The repository holds the sources below. Nothing in build/ is committed.
 
 | Path | Holds |
 |---|---|
-| wenrix/ | the Python package: cli, netlist, layout/ |
+| wenrix/ | the Python package: cli, kits, lut, tables, netlist, layout/ |
 | wenrix/templates/ | jinja2 template of the schematic |
 | views/tia/ | sizing.json (the sizes) and tia_core.spice, rendered from it |
 | benches/ | ngspice benches |
 | signoff/ | tia.toml, the locked limits copies and the pending list |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, tia_core.md (datasheet), lut.md (device tables) |
 | tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for patches |
