@@ -26,6 +26,26 @@ def check_kit(kit):
 # Commands
 # ------------------------------------------------------------------------------
 
+def command_bound(args):
+    from wenrix import bound, kits, tables
+
+    kits.kit(args.kit).corner(args.corner)
+    numbers = {}
+    for option, text in (("--temp", args.temp), ("--gmid", args.gmid)):
+        try:
+            numbers[option] = float(text)
+        except ValueError:
+            raise UsageError(f"{option} takes a plain number, not '{text}'") from None
+    c_pd = bound.parse_value(args.cin, "--cin")
+    bw = bound.parse_value(args.bw, "--bw")
+    c_in = None if args.cin_amp is None else bound.parse_value(args.cin_amp, "--cin-amp")
+
+    table = tables.open_tables(Path(args.tables), args.kit, args.corner, numbers["--temp"])
+    result = bound.bound(table, c_pd, bw, gm_id=numbers["--gmid"], c_in=c_in)
+    print(bound.report(result, table, given_c_in=c_in is not None))
+    return 0
+
+
 def command_layout(args):
     from wenrix.layout import tia_core
     from wenrix.netlist import load_sizing
@@ -71,6 +91,17 @@ def command_signoff(args):
 def parser():
     top = argparse.ArgumentParser(prog="wenrix", description="Sizes, draws and signs off a SKY130 optical TIA.")
     commands = top.add_subparsers(dest="command", required=True)
+
+    bound = commands.add_parser("bound", help="transimpedance limit and optimum R_F from the tables")
+    bound.add_argument("--cin", required=True, help="source (photodiode) capacitance C_PD, e.g. 104f")
+    bound.add_argument("--bw", required=True, help="-3 dB bandwidth, e.g. 1.2G")
+    bound.add_argument("--kit", default="sky130")
+    bound.add_argument("--corner", default="tt")
+    bound.add_argument("--temp", default="27")
+    bound.add_argument("--tables", default="build/lut")
+    bound.add_argument("--gmid", default="10", help="gm/ID of both core devices, S/A")
+    bound.add_argument("--cin-amp", default=None, help="amplifier input capacitance C_IN (default C_PD)")
+    bound.set_defaults(run=command_bound)
 
     layout = commands.add_parser("layout", help="draw a block's GDS from its sizes")
     layout.add_argument("block", choices=BLOCKS)

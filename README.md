@@ -34,10 +34,10 @@ The repository holds the sources below. Nothing in build/ is committed.
 
 | Path | Holds |
 |---|---|
-| wenrix/ | the Python package: cli, kits, lut, tables, netlist, layout/ |
+| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, netlist, layout/ |
 | wenrix/templates/ | jinja2 template of the schematic |
 | views/tia/ | sizing.json (the sizes) and tia_core.spice, rendered from it |
 | benches/ | ngspice benches |
 | signoff/ | tia.toml, the locked limits copies and the pending list |
-| doc/ | design_review.rst, tia_core.md (datasheet), lut.md (device tables) |
+| doc/ | design_review.rst, tia_core.md (datasheet), lut.md (device tables), bound.md (transimpedance limit) |
 | tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for patches |
