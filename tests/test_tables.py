@@ -12,12 +12,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wenrix import tables
+from wenrix import kits, tables
 
 ROOT     = Path(__file__).resolve().parents[1]
 LUT      = ROOT / "build/lut"
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 KIT      = "sky130"
+COMBINED = kits.kit(KIT).root
 PREFIX   = "sky130_fd_pr__"
 
 NMOS     = "nfet_01v8"

@@ -539,7 +539,7 @@ def build(kit_name="sky130", corners=("tt",), temps=(27.0,), out=Path("build/lut
     out.mkdir(parents=True, exist_ok=True)
     version = ngspice_version(simulator)
     sets = [(corner, temp) for corner in corners for temp in temps]
-    workers = max(1, min(os.cpu_count() or 1, jobs or len(sets), len(sets)))
+    workers = max(1, min(len(os.sched_getaffinity(0)), jobs or len(sets), len(sets)))
 
     paths = []
     failures = []
