@@ -72,6 +72,15 @@ def lookup(sizing, key, source):
     return node
 
 
+def check_fields(value, schema, key, shape, source):
+    if not isinstance(value, dict):
+        raise ValueError(f"{source}: key '{key}' must be {shape}")
+    for name, kind in schema:
+        if name not in value:
+            raise ValueError(f"{source}: key '{key}.{name}' is missing")
+        check_value(value[name], kind, f"{key}.{name}", source)
+
+
 def check_value(value, kind, key, source):
     if kind == "text":
         if not isinstance(value, str) or not value:
@@ -86,19 +95,9 @@ def check_value(value, kind, key, source):
         if not isinstance(value, list) or len(value) != LEG_COUNT:
             raise ValueError(f"{source}: key '{key}' must be a list of {LEG_COUNT} legs")
         for index, leg in enumerate(value):
-            if not isinstance(leg, dict):
-                raise ValueError(f"{source}: key '{key}[{index}]' must be an object")
-            for name, leg_kind in LEG_SCHEMA:
-                if name not in leg:
-                    raise ValueError(f"{source}: key '{key}[{index}].{name}' is missing")
-                check_value(leg[name], leg_kind, f"{key}[{index}].{name}", source)
+            check_fields(leg, LEG_SCHEMA, f"{key}[{index}]", "an object", source)
     elif kind == "cap":
-        if not isinstance(value, dict):
-            raise ValueError(f"{source}: key '{key}' must be an object with w and l")
-        for name, cap_kind in CAP_SCHEMA:
-            if name not in value:
-                raise ValueError(f"{source}: key '{key}.{name}' is missing")
-            check_value(value[name], cap_kind, f"{key}.{name}", source)
+        check_fields(value, CAP_SCHEMA, key, "an object with w and l", source)
 
 
 def check_sizing(sizing, source="sizing"):

@@ -96,6 +96,14 @@ def cut_column(cell, layout, name, bottom, top, left, size, space):
             for k in range(count)]
 
 
+def _widened(left, right, least):
+    """A span grown evenly on the grid until it is at least least wide."""
+    if right - left < least:
+        grow = snap((least - (right - left) + 1) // 2)
+        left, right = left - grow, right + grow
+    return left, right
+
+
 def unique_name(layout, base):
     if not layout.has_cell(base):
         return base
@@ -261,12 +269,8 @@ def _draw(cell, layout, kind, flavour, width, length, gates, strips, sides):
             cuts = cut_row(cell, layout, "licon", bar.left + rule("poly_licon"),
                            bar.right - rule("poly_licon"), licon_bottom, licon, rule("licon_space"))
             npc_span[face] += cuts
-            li_left = cuts[0].left - rule("li_licon")
-            li_right = cuts[-1].right + rule("li_licon")
-            li_min = um(LI_BAR)
-            if li_right - li_left < li_min:
-                grow = snap((li_min - (li_right - li_left) + 1) // 2)
-                li_left, li_right = li_left - grow, li_right + grow
+            li_left, li_right = _widened(cuts[0].left - rule("li_licon"), cuts[-1].right + rule("li_licon"),
+                                         um(LI_BAR))
             li = add_box(cell, layout, "li", li_left, licon_bottom, li_right, licon_bottom + licon)
 
             tie = _tie(strips, first, last, net)
@@ -280,12 +284,8 @@ def _draw(cell, layout, kind, flavour, width, length, gates, strips, sides):
 
             mcons = cut_row(cell, layout, "mcon", li.left, li.right, licon_bottom, rule("mcon"),
                             rule("mcon_space"))
-            pad_left = mcons[0].left - rule("m1_mcon_end")
-            pad_right = mcons[-1].right + rule("m1_mcon_end")
-            pad_min = um(GATE_PAD)
-            if pad_right - pad_left < pad_min:
-                grow = snap((pad_min - (pad_right - pad_left) + 1) // 2)
-                pad_left, pad_right = pad_left - grow, pad_right + grow
+            pad_left, pad_right = _widened(mcons[0].left - rule("m1_mcon_end"),
+                                           mcons[-1].right + rule("m1_mcon_end"), um(GATE_PAD))
             pad = db.Box(pad_left, licon_bottom - rule("m1_mcon"), pad_right,
                          licon_bottom + licon + rule("m1_mcon"))
             pads[face].append([net, pad])
