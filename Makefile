@@ -8,7 +8,7 @@ GDS     := build/gds/tia_core.gds
 LUT     := build/lut
 REBUILT := build/views/tia_core.spice
 
-.PHONY: lock lut schematic layout signoff check clean
+.PHONY: lock lut bound schematic layout signoff check clean
 
 # ------------------------------------------------------------------------------
 # Locked specification
@@ -23,6 +23,10 @@ lock:
 
 lut:
 	$(PYTHON) -m wenrix.cli lut --corner tt,ss,ff --out $(LUT)
+
+# transimpedance limit and optimum R_F for the locked photodiode
+bound:
+	$(PYTHON) -m wenrix.cli bound --cin 104f --bw 1.2G --tables $(LUT)
 
 # ------------------------------------------------------------------------------
 # Views from sizing.json
@@ -50,10 +54,11 @@ signoff: layout schematic
 # tests either way; the target fails if any step failed.
 check:
 	@failed=""; \
-	for step in lut layout signoff pytest; do \
+	for step in lut bound layout signoff pytest; do \
 	    start=$$(date +%s); \
 	    case $$step in \
 	        lut)     $(MAKE) --no-print-directory lut ;; \
+	        bound)   $(MAKE) --no-print-directory bound ;; \
 	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
 	        signoff) signoff run signoff/tia.toml ;; \
 	        pytest)  $(PYTHON) -m pytest -q tests || [ $$? -eq 5 ] ;; \

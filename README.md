@@ -19,10 +19,11 @@ The make targets are listed below.
 |---|---|
 | lock | copies the locked specification from ../shared/lock into signoff/ (not run in CI) |
 | lut | `wenrix lut --corner tt,ss,ff`, the device tables in build/lut |
+| bound | `wenrix bound --cin 104f --bw 1.2G`, the transimpedance limit and optimum R_F |
 | schematic | renders build/views/tia_core.spice from views/tia/sizing.json |
 | layout | draws build/gds/tia_core.gds from views/tia/sizing.json |
 | signoff | `wenrix signoff tia`, which runs `signoff run signoff/tia.toml` |
-| check | lut, layout, schematic, the whole sign-off run, the pending list, then pytest |
+| check | lut, bound, layout, schematic, the whole sign-off run, the pending list, then pytest |
 
 ## 2 Sign-off
 
