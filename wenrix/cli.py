@@ -9,7 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-KITS = ("sky130",)
 BLOCKS = ("tia",)
 
 
@@ -17,9 +16,10 @@ class UsageError(Exception):
     pass
 
 
-def check_kit(kit):
-    if kit not in KITS:
-        raise UsageError(f"unknown kit '{kit}'; known kits: {', '.join(KITS)}")
+def check_kit(name):
+    from wenrix import kits
+
+    kits.kit(name)
 
 
 # ------------------------------------------------------------------------------

@@ -105,8 +105,6 @@ class Reader:
         return float(self.array(key, ()))
 
     def axis(self, key, positive=False):
-        if key not in self.arrays:
-            self.fail(key, "is missing")
         value = self.array(key)
         if value.ndim != 1 or value.size == 0:
             self.fail(key, f"must be a non-empty 1-D axis, not shape {value.shape}")
@@ -172,9 +170,7 @@ def corners(array, positions):
 def interpolate(array, positions, logarithmic):
     """Multilinear value from (index, fraction) pairs, one pair per axis."""
     block, weights = corners(array, positions)
-    if logarithmic and np.all(block > 0):
-        return float(np.exp(np.sum(weights * np.log(block))))
-    return float(np.sum(weights * block))
+    return float(blend(block, weights, logarithmic))
 
 
 # ------------------------------------------------------------------------------
@@ -266,8 +262,8 @@ class Device:
         """Every figure at one bias; w is the total width in um (default one table finger).
 
         Off-grid lengths are interpolated, but the kit's threshold bends with L
-        (up to 20 % in I_D between 0.18 and 0.25 um), so sizing should keep to
-        the grid lengths."""
+        (I_D up to 22 % and gds up to 29 % off between the grid lengths of
+        nfet_01v8), so sizing should keep to the grid lengths."""
         scale = self.scale(w)
         figures = {"l": l, "vgs": vgs, "vds": vds, "vsb": vsb, "w": self.w * scale}
         for quantity, value in self.quantities(l, vgs, vds, vsb).items():

@@ -82,8 +82,7 @@ DECODER = [
 # ------------------------------------------------------------------------------
 
 def add(cell, name, box):
-    cell.shapes(layer(cell.layout(), name)).insert(box)
-    return box
+    return mos.add_shape(cell, cell.layout(), name, box)
 
 
 def rect(cell, name, left, bottom, right, top):

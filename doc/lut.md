@@ -43,11 +43,11 @@ wenrix/tables.py reads one file and looks figures up by device, length, V_GS, V_
 
 ## 5 Limits
 
-The limits of the tables are listed below.
+The limits of the tables are listed below. The length figures come from a direct ngspice run of nfet_01v8 at L = 0.2, 0.35 and 0.7 µm (tt 27 °C, V_DS 0.95 V, V_GS 0.5 to 1.2 V) against the tables of this commit, a probe outside the project's tests.
 
 | Limit | Effect |
 |---|---|
-| The lengths are few. | Between two grid lengths I_D can be 20 % and gds 40 % off, so the sizing stays on grid lengths. |
+| The lengths are few. | Between two grid lengths I_D can be 22 % and gds 29 % off, so the sizing stays on grid lengths. |
 | S_id holds no flicker noise. | At L = 0.15 µm the kit's flicker noise is still about 1.8 times the thermal noise at 100 MHz, so a noise integral from 10 kHz needs its own allowance. |
 | C_gd of pfet_01v8 at L = 0.15 µm | goes slightly negative (to −0.15 fF) in saturation at ff, as the kit's model gives it in a plain AC run too. |
 
