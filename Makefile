@@ -8,7 +8,23 @@ GDS     := build/gds/tia_core.gds
 LUT     := build/lut
 REBUILT := build/views/tia_core.spice
 
-.PHONY: lock lut bound schematic layout signoff check clean
+# One stamp for each Python environment, so a new venv installs on first use.
+ENV_ID  := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
+INSTALL := build/install/$(ENV_ID).stamp
+
+.PHONY: lock install lut bound schematic layout signoff check clean
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+install: $(INSTALL)
+
+$(INSTALL): pyproject.toml
+	@start=$$(date +%s); \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]' && \
+	mkdir -p $(dir $@) && touch $@ && \
+	echo "step install: $$(( $$(date +%s) - start )) s"
 
 # ------------------------------------------------------------------------------
 # Locked specification
@@ -21,11 +37,11 @@ lock:
 # Device tables
 # ------------------------------------------------------------------------------
 
-lut:
+lut: $(INSTALL)
 	$(PYTHON) -m wenrix.cli lut --corner tt,ss,ff --out $(LUT)
 
 # transimpedance limit and optimum R_F for the locked photodiode
-bound:
+bound: $(INSTALL)
 	$(PYTHON) -m wenrix.cli bound --cin 104f --bw 1.2G --tables $(LUT)
 
 # ------------------------------------------------------------------------------
@@ -35,24 +51,25 @@ bound:
 # The committed schematic is rendered again into build/ for the rebuilt check.
 schematic: $(REBUILT)
 
-$(REBUILT): $(SIZING) wenrix/netlist.py wenrix/templates/tia_core.spice.j2
+$(REBUILT): $(SIZING) wenrix/netlist.py wenrix/templates/tia_core.spice.j2 | $(INSTALL)
 	$(PYTHON) -m wenrix.netlist $(SIZING) $@
 
 layout: $(GDS)
 
-$(GDS): $(SIZING) $(wildcard wenrix/layout/*.py)
+$(GDS): $(SIZING) $(wildcard wenrix/layout/*.py) | $(INSTALL)
 	$(PYTHON) -m wenrix.cli layout tia --sizing $(SIZING) --out $@
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: layout schematic
+signoff: $(INSTALL) layout schematic
 	$(PYTHON) -m wenrix.cli signoff tia
 
 # Every step runs even after one fails, so CI prints the pending list and the
-# tests either way; the target fails if any step failed.
-check:
+# tests either way; the target fails if any step failed. A pytest run that
+# collects no test fails too.
+check: $(INSTALL)
 	@failed=""; \
 	for step in lut bound layout signoff pytest; do \
 	    start=$$(date +%s); \
@@ -61,7 +78,7 @@ check:
 	        bound)   $(MAKE) --no-print-directory bound ;; \
 	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
 	        signoff) signoff run signoff/tia.toml ;; \
-	        pytest)  $(PYTHON) -m pytest -q tests || [ $$? -eq 5 ] ;; \
+	        pytest)  $(PYTHON) -m pytest -q tests ;; \
 	    esac || failed="$$failed $$step"; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \
 	    if [ $$step = signoff ]; then echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; fi; \

@@ -41,8 +41,11 @@ The findings R1 to R13 are listed below.
        AC admittances by over 20 %.
      - high
      - Tables from an AC admittance run of a unit finger with the layout generator's AD, AS, PD and PS.
-     - tests/test_tables.py compares C_gg, C_gs, C_gd, C_dg and C_dd of the tables with an AC admittance
-       run of a four-finger device at 100 MHz, within 5 % (measured within 0.01 % at tt 27 °C).
+     - tests/test_tables.py compares C_gg, C_gs, C_gd, C_dg and C_dd of the tt 27 °C tables with an AC
+       admittance run of a four-finger device at 100 MHz, within 5 %, for nfet_01v8, pfet_01v8 and
+       nfet_01v8_lvt. It also compares S_id with a .noise run of each of the three devices, within 1 %, and
+       γ within 1 % for the core devices and 3 % for the switch. pfet_01v8_lvt is not cross-checked. The
+       largest differences are in doc/lut.md, section 6.
    * - R3
      - The noise prediction used b2 and b3 at the −3 dB bandwidth, 26 to 190 % above the bench's integral.
      - medium
@@ -67,13 +70,15 @@ The findings R1 to R13 are listed below.
      - NMOS switches of nfet_01v8_lvt driven to VDD, their capacitance in the circuit.
      - Built in tia_core. The extracted bw row at every gain code under `signoff run`. The tables hold
        nfet_01v8_lvt at V_SB of 0, 0.4 and 0.8 V, and tests/test_tables.py checks that its threshold rises
-       with V_SB (74 mV at 0.8 V, tt 27 °C).
+       with V_SB by 50 to 400 mV at 0.8 V. It printed 73.7 mV at tt 27 °C in `python3 -m pytest -s
+       tests/test_tables.py` on the commit that brought this sentence.
    * - R7
      - The table grid asked for pfet_01v8_lvt at L = 0.15 µm, which the kit does not model.
      - high
      - A length grid per device from the kit's bins, checked before any run.
-     - tests/test_lut.py asks for pfet_01v8_lvt at L = 0.15 µm and must see a one-line error before any run;
-       every grid length is checked against the kit's bins. CI prints the lut step's time.
+     - tests/test_lut.py asks `lut.build` for pfet_01v8_lvt at L = 0.15 µm and at 0.34 µm, just below the
+       bin edge, and must get an error of one line that names the device and the length, with no output
+       folder written. Every grid length is checked against the kit's bins. CI prints the lut step's time.
    * - R8
      - IREF spans 0.57 to 1.95 of its typical value, and the rail saturates at the cold corners.
      - medium
@@ -141,5 +146,7 @@ They are listed below with what the design now does about each.
      - The project's own row gain_step in signoff/tia.toml: midband Z_T rises by at least 2 dB from each
        code to the next, on the extracted netlist at every corner and temperature (benches/steps.sp).
        `wenrix size tia` will take the same least step as a constraint.
-     - Fixed. The hand-picked legs give steps of 3.1 to 3.4 dB at schematic level (ss −40 °C:
-       54.5, 58.3, 61.8 and 65.1 dBΩ for codes 0 to 3, `signoff sim` of steps.sp).
+     - Fixed. On the schematic at ss −40 °C the hand-picked legs give 54.48, 58.26, 61.78 and 65.13 dBΩ
+       for codes 0 to 3, steps of 3.77, 3.53 and 3.35 dB (`signoff sim signoff/tia.toml steps --corner ss
+       --schematic --at temp=-40` on the commit that brought this sentence). After extraction the least
+       step is 2.98 to 3.33 dB over the corners (doc/tia_core.md, section 5).

@@ -39,7 +39,16 @@ def test_bound_against_hand_calculation(typical, c_in):
     butterworth = 1.0 * (amplifier / total) * limit / gamma
     bessel = (3 * 1.1536 / 5.599) * (amplifier / total) * limit / gamma
 
+    # inverter whose C_gg is C_IN, in whole table fingers of each device
+    fingers_n = amplifier / (n["cgg"] + share * p["cgg"])
+    width_n = fingers_n * n["w"]
+    width_p = fingers_n * share * p["w"]
+    current = fingers_n * n["id"]
+
     result = bound.bound(typical, c_pd, bandwidth, gm_id=10.0, c_in=c_in)
+    assert result.width_n == pytest.approx(width_n, rel=1e-6)
+    assert result.width_p == pytest.approx(width_p, rel=1e-6)
+    assert result.current == pytest.approx(current, rel=1e-6)
     assert result.point.ft == pytest.approx(transit, rel=1e-6)
     assert result.point.gamma == pytest.approx(gamma, rel=1e-6)
     assert result.limit == pytest.approx(limit, rel=1e-6)
@@ -56,7 +65,14 @@ def test_command_prints_the_bound(typical, capsys):
     assert bound.engineering(result.limit, "Ohm") in printed
     for optimum in result.optima:
         assert bound.engineering(optimum.r_f, "Ohm") in printed
-    assert "1.11" in printed and "3.3" in printed and "5.64" in printed
+
+    # Computed and thesis values of Valenzuela 2022, section 2.1.2, column by column
+    butterworth, bessel = (bound.engineering(optimum.r_f, "Ohm") for optimum in result.optima)
+    rows = [line.split() for line in printed.splitlines()]
+    assert ["Butterworth", "1.1107", "1.11", "3.3322", "3.3", "1.0000", *butterworth.split()] in rows
+    assert ["Bessel", "1.1536", "1.15", "5.5997", "5.64", "0.6180", *bessel.split()] in rows
+    assert f"W_n {result.width_n:.1f} um, W_p {result.width_p:.1f} um" in printed
+    assert f"I_D {bound.engineering(result.current, 'A')}" in printed
 
 
 # ------------------------------------------------------------------------------

@@ -43,10 +43,21 @@ def test_unknown_corner_is_refused(capsys, tmp_path):
     assert leftovers(tmp_path) == []
 
 
-def test_unmodelled_length_fails_before_any_run(tmp_path):
-    with pytest.raises(kits.KitError, match=r"pfet_01v8_lvt has no model bin at L = 0\.15 um"):
-        lut.build("sky130", ["tt"], [27], tmp_path / "out", selection={"pfet_01v8_lvt": [0.15]})
+@pytest.mark.parametrize("length", [0.15, 0.34])
+def test_unmodelled_length_fails_before_any_run(tmp_path, length):
+    with pytest.raises(kits.KitError, match=rf"pfet_01v8_lvt has no model bin at L = {length:g} um") as caught:
+        lut.build("sky130", ["tt"], [27], tmp_path / "out", selection={"pfet_01v8_lvt": [length]})
+    assert "\n" not in str(caught.value)
     assert not (tmp_path / "out").exists()
+
+
+def test_bin_edge_is_modelled():
+    kit = kits.kit("sky130")
+    lowest = min(lmin for lmin, _, _, _ in kit.bins["pfet_01v8_lvt"])
+    assert lowest == pytest.approx(0.35)
+    kit.check_lengths({"pfet_01v8_lvt": [0.35]})
+    with pytest.raises(kits.KitError, match=r"no model bin at L = 0\.349 um"):
+        kit.check_lengths({"pfet_01v8_lvt": [0.349]})
 
 
 def test_every_grid_length_has_a_bin():

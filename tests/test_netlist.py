@@ -115,6 +115,51 @@ def test_fingers_not_multiple_of_four(tmp_path, sizing):
         load_sizing(write(tmp_path, broken))
 
 
+@pytest.mark.parametrize("width, fails", [(1.41, False), (1.41 + 5e-10, False),
+                                          (1.41 + 2e-9, True), (1.0, True)])
+def test_feedback_width_must_match_the_model_name(tmp_path, sizing, width, fails):
+    changed = copy.deepcopy(sizing)
+    changed["feedback"]["w"] = width
+    path = write(tmp_path, changed)
+    if fails:
+        with pytest.raises(ValueError, match=rf"key 'feedback.w' is {width}, but "
+                                             r"sky130_fd_pr__res_high_po_1p41 is 1p41 um wide"):
+            load_sizing(path)
+    else:
+        load_sizing(path)
+
+
+@pytest.mark.parametrize("change, words", [
+    ("delete", r"key 'feedback.cf_model' is missing"),
+    ("empty",  r"key 'feedback.cf_model' must be a non-empty string"),
+    ("number", r"key 'feedback.cf_model' must be a non-empty string"),
+])
+def test_feedback_capacitors_need_a_model(tmp_path, sizing, change, words):
+    broken = copy.deepcopy(sizing)
+    if change == "delete":
+        del broken["feedback"]["cf_model"]
+    else:
+        broken["feedback"]["cf_model"] = "" if change == "empty" else 3
+    with pytest.raises(ValueError, match=words):
+        load_sizing(write(tmp_path, broken))
+
+
+def test_feedback_capacitor_fields_are_checked(tmp_path, sizing):
+    broken = copy.deepcopy(sizing)
+    broken["feedback"]["legs"][2]["cf"] = {"w": 2.0}
+    with pytest.raises(ValueError, match=r"key 'feedback.legs\[2\].cf.l' is missing"):
+        load_sizing(write(tmp_path, broken))
+
+
+def test_no_feedback_capacitor_needs_no_model(tmp_path, sizing):
+    changed = copy.deepcopy(sizing)
+    del changed["feedback"]["cf_model"]
+    for owner in (changed["feedback"]["rf3"], *changed["feedback"]["legs"]):
+        del owner["cf"]
+    text = render_tia_core(load_sizing(write(tmp_path, changed)))
+    assert "cap_mim_m3_1" in text and len(instances(text, "sky130_fd_pr__cap_mim_m3_1")) == 1
+
+
 def test_main_reports_error_and_writes_nothing(tmp_path, sizing, capsys):
     broken = copy.deepcopy(sizing)
     del broken["switch"]

@@ -139,6 +139,16 @@ DIRECT = {
 }
 
 
+# nfet_01v8 between the grid lengths 0.15, 0.25, 0.5 and 1 um
+BETWEEN_LENGTHS = (0.2, 0.35, 0.7)
+BETWEEN_VGS     = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+BETWEEN_VDS     = 0.95
+
+# The kit's threshold bends with L, so a blend in log L misses I_D and gds by
+# this much at most between grid lengths; the sizing keeps to grid lengths.
+LENGTH_LIMIT = {"id": 0.25, "gds": 0.35}
+
+
 @pytest.fixture(scope="module")
 def direct(typical, tmp_path_factory):
     folder = tmp_path_factory.mktemp("direct")
@@ -158,9 +168,9 @@ def direct(typical, tmp_path_factory):
     lines += mos("g", typical, NMOS, target["l"], chosen["vgs"], target["vds"], 0.0)
     control += derivatives("g", chosen["vgs"], target["vds"])
 
-    # Between grid lengths the kit's threshold bends too much for any blend
-    # (up to 20 % in I_D), so this bias sits between grid values of V_GS,
-    # V_DS and V_SB only.
+    # Between grid lengths the kit's threshold bends too much for a tight
+    # limit (see LENGTH_LIMIT), so this bias sits between grid values of
+    # V_GS, V_DS and V_SB only.
     between = {"l":   target["l"],
                "vgs": float(nmos.vgs[32] + nmos.vgs[33]) / 2,
                "vds": float(nmos.vds[8] + nmos.vds[9]) / 2,
@@ -168,6 +178,14 @@ def direct(typical, tmp_path_factory):
     biases["i"] = between
     lines += mos("i", typical, NMOS, between["l"], between["vgs"], between["vds"], between["vsb"])
     control += derivatives("i", between["vgs"], between["vds"])
+
+    # between grid lengths, on the V_GS and V_DS grid
+    for l_index, l in enumerate(BETWEEN_LENGTHS):
+        for v_index, vgs in enumerate(BETWEEN_VGS):
+            tag = f"l{l_index}v{v_index}"
+            biases[tag] = {"l": l, "vgs": vgs, "vds": BETWEEN_VDS, "vsb": 0.0}
+            lines += mos(tag, typical, NMOS, l, vgs, BETWEEN_VDS, 0.0)
+            control += derivatives(tag, vgs, BETWEEN_VDS)
 
     # resistors at 0.1 V and the pnp at 1 uA
     for name in tables.RESISTORS:
@@ -208,6 +226,23 @@ def test_point_between_grid_values_matches_simulation(typical, direct):
     assert relative(table["gm"], figures["gm_i"]) < 0.02
 
 
+def test_point_between_grid_lengths_stays_within_its_limit(typical, direct):
+    figures, biases = direct
+    worst = {quantity: (0.0, None) for quantity in LENGTH_LIMIT}
+    for tag, bias in biases.items():
+        if not tag.startswith("l"):
+            continue
+        table = typical.point(NMOS, bias["l"], bias["vgs"], bias["vds"], bias["vsb"])
+        for quantity in LENGTH_LIMIT:
+            error = relative(table[quantity], figures[f"{quantity}_{tag}"])
+            if error > worst[quantity][0]:
+                worst[quantity] = (error, (bias["l"], bias["vgs"]))
+    for quantity, (error, (l, vgs)) in worst.items():
+        print(f"nfet_01v8 between grid lengths: {quantity} off by at most {error:.1%} "
+              f"(L {l:g} um, V_GS {vgs:g} V)")
+        assert error < LENGTH_LIMIT[quantity], quantity
+
+
 def test_resistors_match_kit(typical, direct):
     figures, _ = direct
     for name in tables.RESISTORS:
@@ -220,45 +255,71 @@ def test_pnp_matches_kit(typical, direct):
 
 
 # ------------------------------------------------------------------------------
-# Capacitances of a four-finger device at 100 MHz (one ngspice run)
+# Capacitances and drain noise of each device (one ngspice run each)
 # ------------------------------------------------------------------------------
 
-FINGERS = 4
+FINGERS  = 4
 MIM_SIDE = 7.0
+
+# tag: device, bias near which the grid point is taken. The core devices sit
+# at the inverter's trip point; the switch is on, in triode at V_SB 0.8 V.
+CHECKED = {
+    "n": (NMOS,            {"l": 0.15, "vgs": 0.9, "vds": 0.9,  "vsb": 0.0}),
+    "p": ("pfet_01v8",     {"l": 0.15, "vgs": 0.9, "vds": 0.9,  "vsb": 0.0}),
+    "s": ("nfet_01v8_lvt", {"l": 0.15, "vgs": 1.0, "vds": 0.05, "vsb": 0.8}),
+}
+
+
+def checked_point(device, target, noise=False):
+    vgs, vds = (device.noise_vgs, device.noise_vds) if noise else (device.vgs, device.vds)
+    return {"l":   nearest(device.l, target["l"]),
+            "vgs": nearest(vgs, target["vgs"]),
+            "vds": nearest(vds, target["vds"]),
+            "vsb": nearest(device.vsb, target["vsb"])}
 
 
 @pytest.fixture(scope="module")
 def admittances(typical, tmp_path_factory):
     folder = tmp_path_factory.mktemp("admittances")
-    bias = grid_point(typical.device(NMOS))
-    args = (typical, NMOS, bias["l"], bias["vgs"], bias["vds"], bias["vsb"], FINGERS)
+    lines, control, biases = [], ["ac lin 1 1e8 1e8"], {}
 
-    # copies driven on the gate, the drain and the source
-    lines = [*mos("a", *args, drive="gate"),
-             *mos("b", *args, drive="drain"),
-             *mos("c", *args, drive="source")]
+    # Copies driven on the gate, the drain and the source. Gate and drain are
+    # driven through E sources of the device's sign, and the gate current
+    # leaves the E source, so the gate readings carry that sign and the
+    # drain readings, taken by a meter of the same polarity, do not.
+    for tag, (name, target) in CHECKED.items():
+        bias = checked_point(typical.device(name), target)
+        biases[tag] = bias
+        args = (typical, name, bias["l"], bias["vgs"], bias["vds"], bias["vsb"], FINGERS)
+        # copies 1, 2 and 3 (a letter could spell the node gnd)
+        lines += [*mos(f"{tag}1", *args, drive="gate"),
+                  *mos(f"{tag}2", *args, drive="drain"),
+                  *mos(f"{tag}3", *args, drive="source")]
+        sign = 1 if name.startswith("nfet") else -1
+        control += [f"let cgg_{tag} = {-sign} * imag(eg{tag}1#branch) / {spice(OMEGA)}",
+                    f"let cdg_{tag} = -imag(vm{tag}1#branch) / {spice(OMEGA)}",
+                    f"let cgd_{tag} = {sign} * imag(eg{tag}2#branch) / {spice(OMEGA)}",
+                    f"let cdd_{tag} = imag(vm{tag}2#branch) / {spice(OMEGA)}",
+                    f"let cgs_{tag} = imag(eg{tag}3#branch) / {spice(OMEGA)}",
+                    f"print cgg_{tag} cdg_{tag} cgd_{tag} cdd_{tag} cgs_{tag}"]
+
     lines += ["vc top 0 dc 0 ac 1",
               f"xc top 0 {PREFIX}cap_mim_m3_1 w={MIM_SIDE} l={MIM_SIDE}"]
-
-    # Gate current enters from the E source and drain current through the
-    # meter, so the gate readings change sign and the drain readings do not.
-    control = ["ac lin 1 1e8 1e8",
-               f"let cgg = -imag(ega#branch) / {spice(OMEGA)}",
-               f"let cdg = -imag(vma#branch) / {spice(OMEGA)}",
-               f"let cgd = imag(egb#branch) / {spice(OMEGA)}",
-               f"let cdd = imag(vmb#branch) / {spice(OMEGA)}",
-               f"let cgs = imag(egc#branch) / {spice(OMEGA)}",
-               f"let mim = -imag(vc#branch) / {spice(OMEGA)}",
-               "print cgg cdg cgd cdd cgs mim"]
-    return simulate(folder, "four-finger admittances", lines, control, typical), bias
+    control += [f"let mim = -imag(vc#branch) / {spice(OMEGA)}", "print mim"]
+    return simulate(folder, "four-finger admittances", lines, control, typical), biases
 
 
-def test_capacitances_match_four_finger_device(typical, admittances):
-    figures, bias = admittances
-    device = typical.device(NMOS)
+@pytest.mark.parametrize("tag", list(CHECKED))
+def test_capacitances_match_four_finger_device(typical, admittances, tag):
+    figures, biases = admittances
+    bias = biases[tag]
+    device = typical.device(CHECKED[tag][0])
     table = device.point(bias["l"], bias["vgs"], bias["vds"], bias["vsb"], w=FINGERS * device.w)
     for quantity in ("cgg", "cgd", "cdd", "cgs", "cdg"):
-        assert relative(table[quantity], figures[quantity]) < 0.05, quantity
+        simulated = figures[f"{quantity}_{tag}"]
+        print(f"{device.name} {quantity}: table {table[quantity] * 1e15:.3f} fF, "
+              f"run {simulated * 1e15:.3f} fF, {relative(table[quantity], simulated):.2%}")
+        assert relative(table[quantity], simulated) < 0.05, quantity
 
 
 def test_mim_matches_kit(typical, admittances):
@@ -266,40 +327,64 @@ def test_mim_matches_kit(typical, admittances):
     assert relative(typical.mim(MIM_SIDE), figures["mim"]) < 0.01
 
 
-# ------------------------------------------------------------------------------
-# Drain noise at 100 MHz (one ngspice run)
-# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def drain_noise(typical, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    lines, control, biases = [], ["ac lin 1 1e8 1e8"], {}
 
-def test_gamma_matches_noise_run(typical, tmp_path):
-    device = typical.device(NMOS)
-    l   = nearest(device.l, 0.15)
-    vgs = nearest(device.noise_vgs, 0.9)
-    vds = nearest(device.noise_vds, 0.9)
+    # Each drain ends in an AC short whose current a 1 ohm transresistance
+    # turns into an output. gm is the terminal one from the admittance; the
+    # model's operating-point gm leaves out the diffusion resistances and
+    # reads about 3 % high. The gate is driven in phase for both kinds, and
+    # the current into the drain rises with the gate voltage for both, so gm
+    # reads positive without a sign.
+    for tag, (name, target) in CHECKED.items():
+        device = typical.device(name)
+        bias = checked_point(device, target, noise=True)
+        biases[tag] = bias
+        sign = 1 if name.startswith("nfet") else -1
+        lines += [f"vg{tag} g{tag} 0 dc {spice(sign * bias['vgs'])} ac 1",
+                  f"vd{tag} d{tag} 0 dc {spice(sign * bias['vds'])}",
+                  f"vb{tag} b{tag} 0 dc {spice(-sign * bias['vsb'])}",
+                  f"vm{tag} d{tag} dm{tag} dc 0",
+                  f"x{tag} dm{tag} g{tag} 0 b{tag} {PREFIX}{name} w={spice(device.w)} "
+                  f"l={spice(bias['l'])} {junctions(device)}",
+                  f"hout{tag} out{tag} 0 vm{tag} 1"]
+        control += [f"let gm_{tag} = real(vm{tag}#branch)", f"print gm_{tag}"]
 
-    # The drain ends in an AC short whose current a 1 ohm transresistance turns
-    # into the output. Flicker noise is still large at 100 MHz, and the tables
-    # hold the thermal part, so the device's 1/f contribution is taken out. gm is
-    # the terminal one from the admittance; the model's operating-point gm leaves
-    # out the diffusion resistances and reads about 3 % high.
-    lines = [f"vg g 0 dc {spice(vgs)} ac 1",
-             f"vd d 0 dc {spice(vds)}",
-             "vm d dm dc 0",
-             f"xn dm g 0 0 {PREFIX}{NMOS} w={spice(device.w)} l={spice(l)} {junctions(device)}",
-             "hout out 0 vm 1"]
-    control = ["ac lin 1 1e8 1e8",
-               "let gm = real(vm#branch)",
-               "print gm",
-               "noise v(out) vg lin 1 1e8 1e8 1",
-               "setplot noise1",
-               f"let flicker = onoise.m.xn.m{PREFIX}{NMOS}.1overf",
-               "let total = onoise_spectrum",
-               "print total flicker"]
-    figures = simulate(tmp_path, "drain noise", lines, control, typical)
+    # Flicker noise is still large at 100 MHz, and the tables hold the thermal
+    # part, so each device's 1/f contribution is taken out.
+    for tag, (name, _) in CHECKED.items():
+        control += [f"noise v(out{tag}) vg{tag} lin 1 1e8 1e8 1",
+                    f"let flicker_{tag} = onoise.m.x{tag}.m{PREFIX}{name}.1overf",
+                    f"let total_{tag} = onoise_spectrum",
+                    f"print total_{tag} flicker_{tag}"]
+    return simulate(folder, "drain noise", lines, control, typical), biases
+
+
+# S_id sits on the noise grid, but gamma divides it by a gm that the V_DS grid
+# interpolates, exactly enough in saturation and to about 2 % for the switch
+# in triode between V_DS 0.25 and 0.35 V.
+GAMMA_LIMIT = {"n": 0.01, "p": 0.01, "s": 0.03}
+
+
+@pytest.mark.parametrize("tag", list(CHECKED))
+def test_drain_noise_and_gamma_match_noise_run(typical, drain_noise, tag):
+    figures, biases = drain_noise
+    bias = biases[tag]
+    device = typical.device(CHECKED[tag][0])
+    table = device.point(bias["l"], bias["vgs"], bias["vds"], bias["vsb"])
 
     kelvin = typical.temp + tables.KELVIN
-    thermal = figures["total"] ** 2 - figures["flicker"] ** 2
-    gamma = thermal / (4 * tables.BOLTZMANN * kelvin * figures["gm"])
-    assert relative(device.point(l, vgs, vds)["gamma"], gamma) < 0.01
+    thermal = figures[f"total_{tag}"] ** 2 - figures[f"flicker_{tag}"] ** 2
+    gamma = thermal / (4 * tables.BOLTZMANN * kelvin * figures[f"gm_{tag}"])
+    print(f"{device.name} S_id: table {table['sid']:.4e}, run {thermal:.4e} A^2/Hz, "
+          f"{relative(table['sid'], thermal):.2%}; gamma: table {table['gamma']:.4f}, run {gamma:.4f}, "
+          f"{relative(table['gamma'], gamma):.2%}; flicker / thermal at 100 MHz "
+          f"{figures[f'flicker_{tag}'] ** 2 / thermal:.2f}")
+    assert thermal > 0 and gamma > 0
+    assert relative(table["sid"], thermal) < 0.01
+    assert relative(table["gamma"], gamma) < GAMMA_LIMIT[tag]
 
 
 # ------------------------------------------------------------------------------
@@ -311,6 +396,7 @@ def test_lvt_threshold_rises_with_source_body_voltage(typical):
     bias = grid_point(device)
     shift = (vgs_at_density(device, 1e-6, bias["l"], bias["vds"], 0.8)
              - vgs_at_density(device, 1e-6, bias["l"], bias["vds"], 0.0))
+    print(f"nfet_01v8_lvt V_GS at 1 uA/um rises {shift * 1e3:.1f} mV from V_SB 0 to 0.8 V")
     assert 0.05 < shift < 0.4
 
 
@@ -353,6 +439,22 @@ def test_by_gm_id_matches_point(typical):
     device = typical.device(NMOS)
     chosen = device.by_gm_id(GM_ID, 0.15, 0.9, 0.2)
     assert relative(device.point(0.15, chosen["vgs"], 0.9, 0.2)["gm_id"], GM_ID) < 0.01
+
+
+def test_by_gm_id_takes_the_highest_crossing(typical):
+    # Short pfets flatten in weak inversion, so gm/ID = 14.5 falls through
+    # the target once near V_SG 0.3 V and again above threshold.
+    device = typical.device("pfet_01v8")
+    target, l, vds = 14.5, 0.15, 0.9
+    curve = device.gm_id_curve(l, vds, 0.0)
+    falling = [index for index in range(curve.size - 1) if curve[index] >= target >= curve[index + 1]]
+    assert len(falling) >= 2
+
+    chosen = device.by_gm_id(target, l, vds)
+    assert device.vgs[falling[-1]] <= chosen["vgs"] <= device.vgs[falling[-1] + 1]
+    assert chosen["vgs"] > device.vgs[falling[0] + 1]
+    assert relative(chosen["gm_id"], target) < 0.01
+    assert chosen["ft"] > 1e9
 
 
 @pytest.mark.parametrize("gm_id", [0.5, 100.0])

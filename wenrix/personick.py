@@ -300,6 +300,7 @@ def classify(b2, b3, tolerance=TOLERANCE):
 def as_integral(value, key):
     if isinstance(value, Integral):
         return value
-    if isinstance(value, (int, float)) and math.isfinite(value) and value > 0:
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if number and math.isfinite(value) and value > 0:
         return Integral(float(value))
     raise PersonickError(f"{key} must be an Integral or a positive finite number, not {value!r}")

@@ -11,19 +11,20 @@ make signoff
 make check
 ```
 
-The set-up of a fresh machine is in .ci/run, which installs the Python packages and then runs `make check`.
+Both commands set up a fresh machine themselves. On first use in a Python environment (a new venv, for example) they install wenrix and the packages it imports into the environment of `python3` with pip, and leave a stamp in build/install/ for that environment, which is renewed when pyproject.toml changes. The tools that the flow calls (ngspice, Magic, Netgen, KLayout and `signoff`) and the sky130A kit under $PDK_ROOT must be on the machine. .ci/run checks for them, installs make where it is missing and runs `make check`.
 
 The make targets are listed below.
 
 | Target | Does |
 |---|---|
+| install | installs the Python packages into the environment of `python3`, once for each environment |
 | lock | copies the locked specification from ../shared/lock into signoff/ (not run in CI) |
 | lut | `wenrix lut --corner tt,ss,ff`, the device tables in build/lut |
 | bound | `wenrix bound --cin 104f --bw 1.2G`, the transimpedance limit and optimum R_F |
 | schematic | renders build/views/tia_core.spice from views/tia/sizing.json |
 | layout | draws build/gds/tia_core.gds from views/tia/sizing.json |
 | signoff | `wenrix signoff tia`, which runs `signoff run signoff/tia.toml` |
-| check | lut, bound, layout, schematic, the whole sign-off run, the pending list, then pytest |
+| check | install, lut, bound, layout, schematic, the whole sign-off run, the pending list, then pytest; a pytest run that collects no test fails |
 
 ## 2 Sign-off
 

@@ -8,7 +8,7 @@ Each file also holds its grid, its corner and temperature and the ngspice versio
 
 ## 2 MOS grid
 
-Every MOS device is swept over V_GS from 0 to 1.8 V in 25 mV steps, V_DS from 0.05 to 1.75 V in 0.1 V steps and V_SB of 0, 0.4 and 0.8 V, at the lengths below. For PMOS devices the voltages are magnitudes and the currents are positive. Each length is checked against the kit's model bins before any run.
+Every MOS device is swept over V_GS from 0 to 1.8 V in 25 mV steps, V_DS from 0.05 to 1.75 V in 0.1 V steps and V_SB of 0, 0.4 and 0.8 V, at the lengths below. The V_SB rows serve the gain switches, whose source sits near the trip point. In them the V_GS of nfet_01v8_lvt at 1 µA/µm rises by 73.7 mV from V_SB 0 to 0.8 V at L 0.15 µm (tt 27 °C, printed by the threshold test of `python3 -m pytest -s tests/test_tables.py` on the commit that brought this sentence). For PMOS devices the voltages are magnitudes and the currents are positive. Each length is checked against the kit's model bins before any run.
 
 | Device | Lengths (µm) | Finger width (µm) | Use |
 |---|---|---|---|
@@ -43,25 +43,30 @@ wenrix/tables.py reads one file and looks figures up by device, length, V_GS, V_
 
 ## 5 Limits
 
-The limits of the tables are listed below. The length figures come from a direct ngspice run of nfet_01v8 at L = 0.2, 0.35 and 0.7 µm (tt 27 °C, V_DS 0.95 V, V_GS 0.5 to 1.2 V) against the tables of this commit, a probe outside the project's tests.
+The limits of the tables are listed below. Each figure was printed by `python3 -m pytest -s tests/test_tables.py` or read from the tables of `make lut`, both on the commit that brought this sentence, at tt 27 °C unless the row says otherwise.
 
 | Limit | Effect |
 |---|---|
-| The lengths are few. | Between two grid lengths I_D can be 22 % and gds 29 % off, so the sizing stays on grid lengths. |
-| S_id holds no flicker noise. | At L = 0.15 µm the kit's flicker noise is still about 1.8 times the thermal noise at 100 MHz, so a noise integral from 10 kHz needs its own allowance. |
-| C_gd of pfet_01v8 at L = 0.15 µm | goes slightly negative (to −0.15 fF) in saturation at ff, as the kit's model gives it in a plain AC run too. |
+| The lengths are few. | Between grid lengths I_D is up to 22.1 % off (L 0.35 µm, V_GS 0.5 V) and gds up to 29.3 % (L 0.2 µm, V_GS 0.5 V), for nfet_01v8 at L 0.2, 0.35 and 0.7 µm, V_GS 0.5 to 1.2 V and V_DS 0.95 V against a direct run. The test fails above 25 % and 35 %, and the sizing stays on grid lengths. |
+| S_id holds no flicker noise. | At L 0.15 µm, V_GS 0.9 V and V_DS 0.9 V the flicker noise density of nfet_01v8 is still 2.6 times its thermal density at 100 MHz, so a noise integral from 10 kHz needs its own allowance. For pfet_01v8 at the same bias it is 0.01 times. |
+| C_gd of pfet_01v8 at L 0.15 µm | reaches −0.154 fF for one 5 µm finger in the ff tables at every temperature (least value over the grid). The tables take it from the AC admittance, so this is the kit model's own value; no second run checks the ff tables. |
 
 ## 6 Cross-checks
 
-tests/test_tables.py compares the tables at tt 27 °C with second simulations that it runs itself. Each check, its limit and the difference measured on the tables of this commit's `make lut` are listed below.
+tests/test_tables.py compares the tt 27 °C tables with second simulations that it runs itself, each a separate ngspice run with its own circuit. The core devices are checked at L 0.15 µm, V_GS 0.9 V and V_DS 0.95 V (0.9 V on the noise grid), and the switch device on, in triode, at V_GS 1.0 V, V_DS 0.05 V (0.3 V on the noise grid) and V_SB 0.8 V. The checks, their limits and the largest difference printed by `python3 -m pytest -s tests/test_tables.py` on the commit that brought this sentence are listed below.
 
-| Figure | Compared with | Limit | Measured |
-|---|---|---|---|
-| I_D, gm, gds | a direct ngspice run of nfet_01v8, pfet_01v8 and nfet_01v8_lvt | 1 % | within the limit |
-| V_GS for a gm/ID of 12 | the gm/ID that a direct run gives at that V_GS | 1 % | 0.07 % |
-| C_gg, C_gs, C_gd, C_dg, C_dd | an AC admittance run of a four-finger device at 100 MHz | 5 % | within 0.01 % |
-| γ | 4kT gm γ from a single-device .noise run | 1 % | 0.02 % |
-| pnp_05v5 V_BE at 1 µA | a direct ngspice run | 2 mV | 0.001 mV |
-| res_high_po, res_xhigh_po, cap_mim_m3_1 | the kit's models in a direct run | 1 % | within 0.002 % |
+| Figure | Devices | Compared with | Limit | Measured |
+|---|---|---|---|---|
+| I_D, gm, gds | nfet_01v8, pfet_01v8 (V_BS 0.4 V), nfet_01v8_lvt (V_SB 0.8 V) | a direct DC run with finite differences | 1 % | within the limit |
+| I_D, gm between grid values of V_GS, V_DS and V_SB | nfet_01v8 | a direct DC run | 2 % | within the limit |
+| V_GS for a gm/ID of 12 | nfet_01v8 | the gm/ID that a direct run gives at that V_GS | 1 % | within the limit |
+| C_gg, C_gs, C_gd, C_dg, C_dd | nfet_01v8, pfet_01v8, nfet_01v8_lvt | an AC admittance run of a four-finger device at 100 MHz | 5 % | below 0.005 % for each |
+| S_id | nfet_01v8, pfet_01v8, nfet_01v8_lvt | the thermal part of a single-device .noise run at 100 MHz | 1 % | below 0.005 % for each |
+| γ | nfet_01v8, pfet_01v8 | 4kT gm γ from the same .noise run, gm from its admittance | 1 % | 0.02 % and 0.05 % |
+| γ | nfet_01v8_lvt | the same; the table's gm is interpolated between V_DS 0.25 and 0.35 V in triode | 3 % | 1.94 % |
+| pnp_05v5 V_BE at 1 µA | | a direct run | 2 mV | within the limit |
+| res_high_po, res_xhigh_po, cap_mim_m3_1 | | the kit's models in a direct run | 1 % | within the limit |
 
-With two processes the whole set of nine files took 161 to 168 s on this machine, and each file is about 3.2 MB.
+pfet_01v8_lvt has no cross-check yet. Its tables feed only the bandgap amplifier, which is not sized.
+
+`make lut` took 94 s of wall time on 8 cores for the nine files on the commit that brought this sentence, and each file holds 3.1 to 3.3 MB. CI prints the step's time on its own machine.

@@ -4,7 +4,7 @@
 
 tia_core is the signal path of the wenrix receiver: a CMOS inverter with a switched feedback resistor, a full replica that gives the DC reference OUTP, and a gain decoder. The photocurrent flows into IN, so OUTN falls as it rises and the differential transimpedance (V(OUTP) − V(OUTN)) / I_PD is positive. The high-gain resistor R_F3 is always connected, and three legs, each a resistor with a feedback capacitor and an NMOS switch (nfet_01v8_lvt) driven to VDD, lower the gain. The decoder's three enables reach both halves, so the replica always carries the same network as the main half.
 
-The inverter pairs are drawn in common centroid (ABBA units with a shorted dummy at each end), the NMOS pair in a p+ ring on VSS and the PMOS pair in an n+ ring on VDDA. The main feedback network lies on one side of the pairs and the replica's, mirrored, on the other. The cell measures 71.46 µm by 39.84 µm (2846.6 µm²).
+The inverter pairs are drawn in common centroid (ABBA units with a shorted dummy at each end), the NMOS pair in a p+ ring on VSS and the PMOS pair in an n+ ring on VDDA. The main feedback network lies on one side of the pairs and the replica's, mirrored, on the other. The cell measures 71.46 µm by 39.84 µm (2846.6 µm²), the bounding box of build/gds/tia_core.gds drawn by `make layout` on the commit that brought this sentence.
 
 ## 2 Ports
 
@@ -33,17 +33,17 @@ The decoder enables the legs as a thermometer code, as listed below. The transim
 
 ## 4 Devices
 
-The sizes are hand-picked and kept in views/tia/sizing.json, from which the schematic and the layout are both built. The main ones are listed below.
+The sizes are hand-picked and kept in views/tia/sizing.json, from which the schematic and the layout are both built. The main ones are listed below. The resistance and capacitance values are read from the tt 27 °C tables of `make lut` (Tables.resistance and Tables.mim in wenrix/tables.py) on the commit that brought this sentence.
 
 | Device | Model | Size |
 |---|---|---|
 | inverter NMOS | nfet_01v8 | 8 fingers of 5 µm, L = 0.15 µm |
 | inverter PMOS | pfet_01v8 | 16 fingers of 5 µm, L = 0.15 µm |
-| R_F3 | res_high_po_1p41 | l = 7 µm, about 1.89 kΩ at tt 27 °C |
+| R_F3 | res_high_po_1p41 | l = 7 µm, 1.89 kΩ at tt 27 °C |
 | leg 1, 2, 3 resistor | res_high_po_1p41 | 2 × 8.12 µm, 11.6 µm, 8.1 µm |
 | leg 1, 2, 3 switch | nfet_01v8_lvt | 4, 4 and 8 fingers of 2 µm, L = 0.15 µm |
 | feedback capacitors | cap_mim_m3_1 | 2.1, 1.67, 2.0 and 2.42 µm square (R_F3, legs 1 to 3) |
-| replica input capacitor | cap_mim_m3_1 | 7 µm square, about 102 fF |
+| replica input capacitor | cap_mim_m3_1 | 7 µm square, 102 fF at tt 27 °C |
 
 ## 5 Figures after extraction
 
