@@ -90,10 +90,14 @@ def junctions(device):
     return " ".join(f"{key}={spice(device.finger[key])}" for key in tables.FINGER_KEYS)
 
 
+def polarity(name):
+    return 1 if name.startswith("nfet") else -1
+
+
 def mos(tag, table, name, l, vgs, vds, vsb, copies=1, drive=None):
     """One device at a magnitude bias; its drain meter reads a positive I_D."""
     device = table.device(name)
-    sign = 1 if name.startswith("nfet") else -1
+    sign = polarity(name)
     ac = {terminal: " ac 1" if terminal == drive else "" for terminal in ("gate", "drain", "source")}
     meter = f"vm{tag} dd{tag} d{tag} dc 0" if sign > 0 else f"vm{tag} d{tag} dd{tag} dc 0"
     return [f"vgc{tag} gc{tag} 0 dc {spice(vgs)}{ac['gate']}",
@@ -295,7 +299,7 @@ def admittances(typical, tmp_path_factory):
         lines += [*mos(f"{tag}1", *args, drive="gate"),
                   *mos(f"{tag}2", *args, drive="drain"),
                   *mos(f"{tag}3", *args, drive="source")]
-        sign = 1 if name.startswith("nfet") else -1
+        sign = polarity(name)
         control += [f"let cgg_{tag} = {-sign} * imag(eg{tag}1#branch) / {spice(OMEGA)}",
                     f"let cdg_{tag} = -imag(vm{tag}1#branch) / {spice(OMEGA)}",
                     f"let cgd_{tag} = {sign} * imag(eg{tag}2#branch) / {spice(OMEGA)}",
@@ -342,7 +346,7 @@ def drain_noise(typical, tmp_path_factory):
         device = typical.device(name)
         bias = checked_point(device, target, noise=True)
         biases[tag] = bias
-        sign = 1 if name.startswith("nfet") else -1
+        sign = polarity(name)
         lines += [f"vg{tag} g{tag} 0 dc {spice(sign * bias['vgs'])} ac 1",
                   f"vd{tag} d{tag} 0 dc {spice(sign * bias['vds'])}",
                   f"vb{tag} b{tag} 0 dc {spice(-sign * bias['vsb'])}",

@@ -37,7 +37,7 @@ A sampled response (frequency in Hz, complex or linear magnitude, for example th
 | The integrand falls no faster than 1/f over the last octave, the last sample lies 20 dB down and a decade beyond BW. | divergent |
 | The integrand falls no faster than 1/f otherwise. | error |
 
-The classifier names the response among first-order, Butterworth and Bessel whose b2 and b3 both lie within 2 % (relative) of a given pair. A divergent coefficient matches only a divergent one, so a first-order response is never taken for Butterworth. Around Butterworth the tolerance admits Q from 0.7002 to 0.7144.
+The classifier names the response among first-order, Butterworth and Bessel whose b2 and b3 both lie within 2 % (relative) of a given pair. A divergent coefficient matches only a divergent one, so a first-order response is never taken for Butterworth. Around Butterworth the tolerance admits Q from 0.7002 to 0.7144, the edges that the classifier test of tests/test_personick.py finds from the closed forms by brentq and then checks from both sides.
 
 ## 4 Command line
 
@@ -58,7 +58,7 @@ A value is a plain number with at most one suffix out of f, p, n, u, m, k, M and
 
 ## 5 Figures at tt 27 °C
 
-The following output was printed by `wenrix bound --cin 104f --bw 1.2G` on the tables in build/lut.
+The following output was printed by `wenrix bound --cin 104f --bw 1.2G` on the tables of `make lut`, on the commit that brought this sentence. tests/test_bound.py holds the computed and thesis coefficients of both rows, column by column, and W_n, W_p and I_D against a hand calculation from the table values.
 
 ```
 wenrix bound: sky130 tt 27 C, tables build/lut/sky130_tt_27.npz
