@@ -39,7 +39,7 @@ def test_bound_against_hand_calculation(typical, c_in):
     butterworth = 1.0 * (amplifier / total) * limit / gamma
     bessel = (3 * 1.1536 / 5.599) * (amplifier / total) * limit / gamma
 
-    # inverter whose C_gg is C_IN, in whole table fingers of each device
+    # inverter whose C_gg is C_IN, counted in table fingers
     fingers_n = amplifier / (n["cgg"] + share * p["cgg"])
     width_n = fingers_n * n["w"]
     width_p = fingers_n * share * p["w"]
