@@ -42,12 +42,18 @@ def nearest(axis, value):
     return float(axis[np.argmin(np.abs(axis - value))])
 
 
+def nearest_point(device, target, noise=False):
+    """The grid bias nearest to a target, on the noise grid if asked."""
+    vgs, vds = (device.noise_vgs, device.noise_vds) if noise else (device.vgs, device.vds)
+    return {"l":   nearest(device.l, target["l"]),
+            "vgs": nearest(vgs, target["vgs"]),
+            "vds": nearest(vds, target["vds"]),
+            "vsb": nearest(device.vsb, target["vsb"])}
+
+
 def grid_point(device, vsb=0.0):
     """The grid bias nearest to L 0.15, V_GS 0.9, V_DS 0.9."""
-    return {"l":   nearest(device.l, 0.15),
-            "vgs": nearest(device.vgs, 0.9),
-            "vds": nearest(device.vds, 0.9),
-            "vsb": nearest(device.vsb, vsb)}
+    return nearest_point(device, {"l": 0.15, "vgs": 0.9, "vds": 0.9, "vsb": vsb})
 
 
 def vgs_at_density(device, density, l, vds, vsb):
@@ -274,14 +280,6 @@ CHECKED = {
 }
 
 
-def checked_point(device, target, noise=False):
-    vgs, vds = (device.noise_vgs, device.noise_vds) if noise else (device.vgs, device.vds)
-    return {"l":   nearest(device.l, target["l"]),
-            "vgs": nearest(vgs, target["vgs"]),
-            "vds": nearest(vds, target["vds"]),
-            "vsb": nearest(device.vsb, target["vsb"])}
-
-
 @pytest.fixture(scope="module")
 def admittances(typical, tmp_path_factory):
     folder = tmp_path_factory.mktemp("admittances")
@@ -292,7 +290,7 @@ def admittances(typical, tmp_path_factory):
     # leaves the E source, so the gate readings carry that sign and the
     # drain readings, taken by a meter of the same polarity, do not.
     for tag, (name, target) in CHECKED.items():
-        bias = checked_point(typical.device(name), target)
+        bias = nearest_point(typical.device(name), target)
         biases[tag] = bias
         args = (typical, name, bias["l"], bias["vgs"], bias["vds"], bias["vsb"], FINGERS)
         # copies 1, 2 and 3 (a letter could spell the node gnd)
@@ -344,7 +342,7 @@ def drain_noise(typical, tmp_path_factory):
     # reads positive without a sign.
     for tag, (name, target) in CHECKED.items():
         device = typical.device(name)
-        bias = checked_point(device, target, noise=True)
+        bias = nearest_point(device, target, noise=True)
         biases[tag] = bias
         sign = polarity(name)
         lines += [f"vg{tag} g{tag} 0 dc {spice(sign * bias['vgs'])} ac 1",
