@@ -1,18 +1,21 @@
 # ==============================================================================
-# Makefile        wenrix flow: lock, schematic, layout, signoff, check
+# Makefile        wenrix flow: tables, sizing, views, sign-off and tests
 # ==============================================================================
 
-PYTHON  ?= python3
-SIZING  := views/tia/sizing.json
-GDS     := build/gds/tia_core.gds
-LUT     := build/lut
-REBUILT := build/views/tia_core.spice
+PYTHON   ?= python3
+SPEC     := specs/tia.toml
+SIZING   := views/tia/sizing.json
+RESIZED  := build/views/sizing.json
+GDS      := build/gds/tia_core.gds
+LUT      := build/lut
+LUT_DONE := $(LUT)/done.stamp
+REBUILT  := build/views/tia_core.spice
 
 # One stamp for each Python environment, so a new venv installs on first use.
-ENV_ID  := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
-INSTALL := build/install/$(ENV_ID).stamp
+ENV_ID   := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
+INSTALL  := build/install/$(ENV_ID).stamp
 
-.PHONY: lock install lut bound schematic layout signoff check clean
+.PHONY: lock install lut bound size resize schematic layout signoff check clean
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -37,12 +40,28 @@ lock:
 # Device tables
 # ------------------------------------------------------------------------------
 
+# lut always sweeps again; the stamp lets the sizing build missing tables once.
 lut: $(INSTALL)
-	$(PYTHON) -m wenrix.cli lut --corner tt,ss,ff --out $(LUT)
+	$(PYTHON) -m wenrix.cli lut --corner tt,ss,ff --out $(LUT) && touch $(LUT_DONE)
+
+$(LUT_DONE): wenrix/lut.py wenrix/kits.py | $(INSTALL)
+	$(PYTHON) -m wenrix.cli lut --corner tt,ss,ff --out $(LUT) && touch $@
 
 # transimpedance limit and optimum R_F for the locked photodiode
 bound: $(INSTALL)
 	$(PYTHON) -m wenrix.cli bound --cin 104f --bw 1.2G --tables $(LUT)
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# size writes the committed sizes; resize writes them again into build/ for
+# the rebuilt check.
+size: $(INSTALL) $(LUT_DONE)
+	$(PYTHON) -m wenrix.cli size tia --spec $(SPEC) --out $(SIZING)
+
+resize: $(INSTALL) $(LUT_DONE)
+	$(PYTHON) -m wenrix.cli size tia --spec $(SPEC) --out $(RESIZED)
 
 # ------------------------------------------------------------------------------
 # Views from sizing.json
@@ -63,7 +82,7 @@ $(GDS): $(SIZING) $(wildcard wenrix/layout/*.py) | $(INSTALL)
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: $(INSTALL) layout schematic
+signoff: $(INSTALL) resize layout schematic
 	$(PYTHON) -m wenrix.cli signoff tia
 
 # Every step runs even after one fails, so CI prints the pending list and the
@@ -71,11 +90,12 @@ signoff: $(INSTALL) layout schematic
 # collects no test fails too.
 check: $(INSTALL)
 	@failed=""; \
-	for step in lut bound layout signoff pytest; do \
+	for step in lut bound size layout signoff pytest; do \
 	    start=$$(date +%s); \
 	    case $$step in \
 	        lut)     $(MAKE) --no-print-directory lut ;; \
 	        bound)   $(MAKE) --no-print-directory bound ;; \
+	        size)    $(MAKE) --no-print-directory resize ;; \
 	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
 	        signoff) signoff run signoff/tia.toml ;; \
 	        pytest)  $(PYTHON) -m pytest -q tests ;; \

@@ -150,3 +150,80 @@ They are listed below with what the design now does about each.
        for codes 0 to 3, steps of 3.77, 3.53 and 3.35 dB (`signoff sim signoff/tia.toml steps --corner ss
        --schematic --at temp=-40` on the commit that brought this sentence). After extraction the least
        step is 2.98 to 3.33 dB over the corners (doc/tia_core.md, section 5).
+
+4 Findings on the bias interface
+================================
+
+After the TIA core first went through sign-off on an ideal VDDA, the interface between the TIA, its rail and
+the bandgap was reviewed again (Design review of the plan, section 3). The findings R14, R15 and B1 to B4 are
+listed below in the form of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A TIA bench that instantiates the bandgap schematic fails every row for want of a bgr layout, even
+       where the schematic meets them, so the TIA cannot be signed off before the bandgap is drawn.
+     - high
+     - The blocks meet at a written interface. The TIA benches take IREF from a stand-in that follows
+       M U_T ln 8 / R1(corner, T) on a kit res_xhigh_po, and charge a 0.1 mA bandgap budget to VDD. The
+       bandgap's own rows hold it within ±10 % of that law and within the budget.
+     - Not built. The TIA benches still feed VDDA from an ideal 1.75 V source and have no IREF pin. The
+       stand-in comes with the issue of the regulated rail and the whole tia block, and the bgr rows iref
+       and idd with signoff/bgr.toml in the bandgap sizing issue. tia:spec:idd* stays pending until then.
+   * - R15
+     - The bandgap's locked limits hold stretch rows only, so a bandgap sign-off built on them alone ends
+       in an error for want of a measured binding row.
+     - high
+     - signoff/bgr.toml adds the project's own binding rows: the VREF window, the IREF law, the supply
+       budget, the final state after start-up and the supply ramp with tia. Each is listed in pending by
+       name as bgr:spec:ROW, and its schematic item gates.
+     - Not built. signoff/bgr.toml comes with the bandgap sizing issue, and CI will then run its sign-off.
+       Until then the bandgap appears only in the pending rows wenrix:stretch:bgr_*.
+   * - B1
+     - The bandgap is left undrawn in the first release, so its rows stay pending, and a release admits
+       pending rows only where they are shown out of reach. No release could ever be cut.
+     - high
+     - No release is cut before the bandgap is drawn and the next release's items are built. The TIA is
+       signed off alone with `--release` as soon as its own rows allow.
+     - The pending list, which CI prints after the sign-off step. It holds tia:spec:idd* and
+       wenrix:stretch:bgr_* today, and no release is cut while it holds a row.
+   * - B2
+     - With 0.5 mA per inverter at tt 27 °C and IREF from the law, schematic runs of the built core left a
+       headroom VDD − V_Y of 161 mV at tt 27 °C and 164 mV at ss 125 °C, down to 40 mV at ss 27 °C, and
+       15 to 24 mV less with IREF 10 % high. The bias source is then in triode, and neither rail state of
+       the model holds.
+     - medium
+     - A third rail state in the model. The rail regulates only where VDD − V_Y is at least 200 mV at
+       IREF + 10 % (about 0.36 mA per inverter at tt 27 °C for this core). op.sp prints the headroom, and
+       own rows run at 0.9 and 1.1 times the law.
+     - Not built. The rail, its regulator and op.sp, with the headroom figure and the rows at 0.9 and 1.1
+       times IREF, come with the issue of the regulated rail and the whole tia block. tia:spec:idd* stays
+       pending until then.
+   * - B3
+     - The overshoot cap of VDD − 0.1 V, 1.70 V, lies below the saturated rail of 1.72 to 1.75 V at
+       ss −40 °C, ss 27 °C and tt −40 °C, and the ramp bench printed final values only. Unless the pass
+       gate is held off while IREF is absent, VDDA rises with VDD at power-up and the inverters draw
+       5.8 mA at ff 125 °C, a current that no DC figure in the dark can show.
+     - medium
+     - Overshoot is measured from the final VDDA and held to 50 mV. The ramp bench prints the peak VDDA
+       over its final value and the peak supply current, and the pass gate is held off until the bias is
+       valid.
+     - Not built. The supply-ramp bench comes with signoff/bgr.toml in the bandgap sizing issue, and the
+       held-off pass gate with the regulated rail. The ramp with tia stands in the pending row
+       bgr_startup.
+   * - B4
+     - On the schematic at ss −40 °C, code 0, with 400 µA p-p at 100 MHz, THD rises from 1.26 % at a
+       VDDA of 1.750 V to 3.80 % at 1.700 V, as the inverter current falls by about 10 % for every 10 mV.
+     - low
+     - The pass device is sized for about 20 mV of drop at the ss −40 °C dark load, the whole rail drop
+       is budgeted within the 50 mV, and THD at ss −40 °C is signed off with the drawn regulator.
+     - Not built. The thd row will be judged on the extracted tia with its regulator, which comes with the
+       issue of the regulated rail and the whole tia block. Until then every bench feeds VDDA from the
+       ideal 1.75 V source, so no THD figure includes the rail's drop.

@@ -8,6 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -29,6 +30,8 @@ CORNER = {
     "f_mid":    1e6,
     "f_noise":  1e9,
     "f_noise0": 1e4,
+    "ipp_thd":  400e-6,
+    "f_thd":    100e6,
     "gain":     3.0,
 }
 
@@ -121,7 +124,7 @@ def test_flat_response_prints_no_bw_ghz(tmp_path):
     assert figures["zt_dbohm"] == pytest.approx(db(1500), abs=0.01)
 
 
-@pytest.mark.parametrize("bench, figure", [("ac", "zt_dbohm"), ("noise", "in_rms_ua")])
+@pytest.mark.parametrize("bench, figure", [("ac", "zt_dbohm"), ("noise", "in_rms_ua"), ("tran", "thd_pct")])
 def test_gain_code_out_of_range_fails(tmp_path, bench, figure):
     status, figures = simulate(tmp_path, bench, "tia_core_gain", gain=4.0, **codes(150, 680, 330, 1500))
     assert status != 0
@@ -189,3 +192,48 @@ def test_negative_code_prints_no_steps(tmp_path, negative):
     assert status == 0
     assert "step_min_db" not in figures
     assert not [name for name in figures if name.startswith("zt_code")]
+
+
+# ------------------------------------------------------------------------------
+# tran.sp
+# ------------------------------------------------------------------------------
+# With i = A (1 + sin wt), i^2 = A^2 (3/2 + 2 sin wt - cos 2wt / 2), so
+# v = r_t i + a_sq i^2 has r_t A + 2 a_sq A^2 at f_thd, a_sq A^2 / 2 at 2 f_thd
+# and nothing above.
+
+def square_law_thd_pct(r_t, a_sq):
+    amplitude = CORNER["ipp_thd"] / 2
+    return 100 * a_sq * amplitude / (2 * (r_t + 2 * a_sq * amplitude))
+
+
+@pytest.mark.parametrize("a_sq", [2e5, 0])
+def test_thd_pct_of_square_law(tmp_path, a_sq):
+    status, figures = simulate(tmp_path, "tran", "tia_core_square", r_t=500, a_sq=a_sq)
+    assert status == 0
+    assert figures["thd_pct"] == pytest.approx(square_law_thd_pct(500, a_sq), abs=0.1 if a_sq else 0.05)
+
+
+def test_thd_pct_agrees_with_fft_and_fourier(tmp_path):
+    old = "linearize v(OUTP) v(OUTN)"
+    new = "\n".join(["wrdata wave.txt v(OUTP) v(OUTN)", "set nfreqs = 11", "let vdiff = v(OUTP) - v(OUTN)",
+                     "fourier $&fthd vdiff > fourier.log", old])
+    status, figures = simulate(tmp_path, "tran", "tia_core_square", patch=(old, new), r_t=500, a_sq=2e5)
+    assert status == 0
+
+    # last period, resampled as linearize would
+    data   = np.loadtxt(tmp_path / "wave.txt")
+    time   = data[:, 0]
+    period = 1 / CORNER["f_thd"]
+    grid   = time[-1] - period + np.arange(400) * period / 400
+    vout   = np.interp(grid, time, data[:, 1] - data[:, 3])
+    spectrum = np.abs(np.fft.rfft(vout))
+    assert figures["thd_pct"] == pytest.approx(100 * np.linalg.norm(spectrum[2:11]) / spectrum[1], abs=0.1)
+
+    log = (tmp_path / "fourier.log").read_text()
+    assert figures["thd_pct"] == pytest.approx(float(re.search(r"THD:\s*(\S+)\s*%", log)[1]), abs=0.1)
+
+
+@pytest.mark.parametrize("r_t", [0, 0.1])
+def test_zero_transimpedance_prints_no_thd_pct(tmp_path, r_t):
+    status, figures = simulate(tmp_path, "tran", "tia_core_square", r_t=r_t, a_sq=0)
+    assert "thd_pct" not in figures

@@ -186,8 +186,8 @@ def test_table_holds_every_key(table):
     for key in MOS_KEYS:
         assert f"pfet_01v8/{key}" in table
     for key in ("pnp_05v5/ie", "pnp_05v5/vbe", "pnp_05v5/area", "res_high_po/l",
-                "res_high_po/r", "res_high_po/w", "res_xhigh_po/l", "res_xhigh_po/r",
-                "res_xhigh_po/w", "cap_mim_m3_1/side", "cap_mim_m3_1/c"):
+                "res_high_po/r", "res_high_po/c", "res_high_po/w", "res_xhigh_po/l", "res_xhigh_po/r",
+                "res_xhigh_po/c", "res_xhigh_po/w", "cap_mim_m3_1/side", "cap_mim_m3_1/c"):
         assert key in table
 
 
@@ -219,4 +219,5 @@ def test_table_signs(table):
     assert 0.4 < table["pnp_05v5/vbe"][0] < table["pnp_05v5/vbe"][-1] < 1.0
     assert np.all(np.diff(table["res_high_po/r"]) > 0)
     assert np.all(table["res_xhigh_po/r"] > table["res_high_po/r"])
+    assert np.all(np.diff(table["res_high_po/c"]) > 0)
     assert np.all(np.diff(table["cap_mim_m3_1/c"]) > 0)

@@ -155,7 +155,7 @@ def test_no_feedback_capacitor_needs_no_model(tmp_path, sizing):
     changed = copy.deepcopy(sizing)
     del changed["feedback"]["cf_model"]
     for owner in (changed["feedback"]["rf3"], *changed["feedback"]["legs"]):
-        del owner["cf"]
+        owner.pop("cf", None)
     text = render_tia_core(load_sizing(write(tmp_path, changed)))
     assert "cap_mim_m3_1" in text and len(instances(text, "sky130_fd_pr__cap_mim_m3_1")) == 1
 

@@ -259,6 +259,13 @@ def test_resistors_match_kit(typical, direct):
         assert relative(typical.resistance(name, 6.0), figures[f"r_{name}"]) < 0.01, name
 
 
+# The kit hangs (l + 2.08 um) x w_eff of poly over field oxide at 0.106 fF/um^2
+# on the heads, half on each; w_eff is 1.41 - 0.001 um at the typical corner.
+def test_resistor_body_matches_hand_calculation(typical):
+    hand = 0.106e-15 * (1.41 - 0.001) * (8.0 + 2.08)
+    assert relative(typical.body("res_high_po", 8.0), hand) < 0.01
+
+
 def test_pnp_matches_kit(typical, direct):
     figures, _ = direct
     assert typical.vbe(1e-6) == pytest.approx(figures["vbe"], abs=2e-3)

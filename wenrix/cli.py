@@ -79,6 +79,23 @@ def command_lut(args):
     return 0
 
 
+def command_size(args):
+    from wenrix import size
+
+    start = time.monotonic()
+    spec = size.load_spec(Path(args.spec), args.kit)
+    try:
+        sizing = size.size(spec, jobs=args.jobs)
+    except size.SizeError as error:
+        print(f"wenrix size {args.block}: {error}", file=sys.stderr)
+        return 1
+    size.report(sizing, print)
+    size.write(sizing, Path(args.out))
+    print(f"wrote {args.out}")
+    print(f"wenrix size {args.block}: wall time {time.monotonic() - start:.0f} s")
+    return 0
+
+
 def command_signoff(args):
     # The verdict is signoff's own: its output and exit code pass through unchanged.
     return subprocess.run(["signoff", "run", f"signoff/{args.block}.toml"]).returncode
@@ -120,6 +137,14 @@ def parser():
     lut._negative_number_matcher = re.compile(r"^-\d[\d.,-]*$")
     lut.set_defaults(run=command_lut)
 
+    size = commands.add_parser("size", help="size a block from its specification")
+    size.add_argument("block", choices=BLOCKS)
+    size.add_argument("--spec", default="specs/tia.toml")
+    size.add_argument("--kit", default="sky130")
+    size.add_argument("--out", default="views/tia/sizing.json")
+    size.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once")
+    size.set_defaults(run=command_size)
+
     signoff = commands.add_parser("signoff", help="run signoff on a block, verdict unchanged")
     signoff.add_argument("block", choices=BLOCKS)
     signoff.add_argument("--kit", default="sky130")
@@ -132,7 +157,7 @@ def main(argv=None):
     try:
         check_kit(args.kit)
         return args.run(args)
-    except (UsageError, ValueError, FileNotFoundError) as error:
+    except (UsageError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"wenrix {args.command}: {error}", file=sys.stderr)
         return 2
 

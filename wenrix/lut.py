@@ -181,6 +181,13 @@ def aux_deck(library, temp, kit, blocks):
             lines += [f"v{name} a{name} 0 dc {spice_value(RES_BIAS)}",
                       f"x{name} a{name} 0 0 {model} l={spice_value(length)}"]
 
+    # resistor bodies, both heads driven together against the body
+    for family, model in kit.resistors.items():
+        for index, length in enumerate(RES_LENGTH):
+            name = f"{family}_{index}"
+            lines += [f"vb{name} b{name} 0 dc 0 ac 1",
+                      f"xb{name} b{name} b{name} 0 {model} l={spice_value(length)}"]
+
     # MIM capacitors, square plates
     for index, side in enumerate(CAP_SIDE):
         lines += [f"vc{index} c{index} 0 dc 0 ac 1",
@@ -190,6 +197,8 @@ def aux_deck(library, temp, kit, blocks):
     resistors = " ".join(f"i(v{family}_{index})" for family in kit.resistors
                          for index in range(len(RES_LENGTH)))
     capacitors = " ".join(f"i(vc{index})" for index in range(len(CAP_SIDE)))
+    bodies = " ".join(f"i(vb{family}_{index})" for family in kit.resistors
+                      for index in range(len(RES_LENGTH)))
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -199,6 +208,7 @@ def aux_deck(library, temp, kit, blocks):
               "destroy all",
               f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
               f"wrdata cap.txt {capacitors}",
+              f"wrdata body.txt {bodies}",
               "destroy all"]
 
     # noise, one run a point
@@ -350,6 +360,11 @@ def read_aux(folder, kit, blocks):
     written.check_scale(np.full(1, FREQUENCY))
     result["capacitance"] = -np.array([written.complex(f"i(vc{index})")[0].imag
                                        for index in range(len(CAP_SIDE))]) / OMEGA
+
+    written = Written(folder / "body.txt", 1)
+    written.check_scale(np.full(1, FREQUENCY))
+    result["body"] = -np.array([[written.complex(f"i(vb{family}_{index})")[0].imag
+                                 for index in range(len(RES_LENGTH))] for family in kit.resistors]) / OMEGA
 
     if blocks:
         points = len(VSB) * len(NOISE_VGS)
@@ -509,6 +524,7 @@ def assemble(kit, corner, temp, selection, blocks, tables, aux, version):
     for row, family in enumerate(kit.resistors):
         arrays[f"{family}/l"] = RES_LENGTH.copy()
         arrays[f"{family}/r"] = aux["resistance"][row]
+        arrays[f"{family}/c"] = aux["body"][row]
         arrays[f"{family}/w"] = np.array(kit.resistor_width)
     arrays["cap_mim_m3_1/side"] = CAP_SIDE.copy()
     arrays["cap_mim_m3_1/c"] = aux["capacitance"]

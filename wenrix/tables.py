@@ -356,8 +356,15 @@ class Tables:
                 reader.fail(f"{name}/l", "needs at least two lengths for the fit")
             slope, end = np.polyfit(lengths, values, 1)
             error = np.max(np.abs(slope * lengths + end - values) / values)
+
+            # body capacitance to the substrate, linear in l with the heads' share
+            bodies = reader.array(f"{name}/c", lengths.shape)
+            if np.any(bodies <= 0):
+                reader.fail(f"{name}/c", "must be positive")
+            body_slope, body_end = np.polyfit(lengths, bodies, 1)
             self.resistors[name] = {"w": width, "sheet": float(slope * width), "end": float(end),
-                                    "l": lengths, "fit_error": float(error)}
+                                    "l": lengths, "fit_error": float(error),
+                                    "body_slope": float(body_slope), "body_end": float(body_end)}
 
         # mim: C = area density (w + dw)(l + dw), so sqrt(C) is linear in the side
         sides    = reader.axis(f"{MIM}/side", positive=True)
@@ -407,6 +414,14 @@ class Tables:
         if not l > 0:
             raise TableError(f"{name}: length must be positive, not {l}")
         return fit["sheet"] * l / fit["w"] + fit["end"]
+
+    def body(self, name, l):
+        """Farads from one resistor of length l (um) to its body, both heads
+        together; the kit puts half at each head."""
+        fit = self.resistor(name)
+        if not l > 0:
+            raise TableError(f"{name}: length must be positive, not {l}")
+        return fit["body_slope"] * l + fit["body_end"]
 
     def sheet(self, name):
         """Body ohms per square and the fixed end resistance of a resistor."""

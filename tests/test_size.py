@@ -1,0 +1,177 @@
+# ==============================================================================
+# tests/test_size.py        sizing spec, row judgement and search errors
+# ==============================================================================
+
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from wenrix import cli, size
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs/tia.toml"
+
+
+def spec_text(**changes):
+    """The committed spec with some lines replaced, paths made absolute."""
+    text = SPEC.read_text()
+    for key in ("limits", "rows", "tables"):
+        text = re.sub(rf'^{key}\s*=\s*"([^"]+)"', lambda match: f'{key} = "{ROOT / match.group(1)}"',
+                      text, count=1, flags=re.M)
+    for old, new in changes.items():
+        if old.startswith("["):
+            assert old in text, old
+            text = text.replace(old, new, 1)
+            continue
+        pattern = re.compile(rf"^{re.escape(old)}\s*=.*$", re.M)
+        assert pattern.search(text), old
+        text = pattern.sub(new, text, count=1)
+    return text
+
+
+def write_spec(tmp_path, text):
+    path = tmp_path / "tia.toml"
+    path.write_text(text)
+    return path
+
+
+def row(upper, bound=2.0, margin=None):
+    return size.Row(name="r", figure="ac.bw_ghz", bound=bound, upper=upper, margin=margin or {"add": 0.0},
+                    corners=("tt",), temps=(27.0,), gains=(0,))
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("upper, worst", [(False, 1.5), (True, 2.5)])
+def test_worst_point_in_both_orders(upper, worst):
+    values = [(("tt", 27.0, 0), 1.5), (("ss", -40.0, 0), 2.5)]
+    assert row(upper).worst(values)[1] == worst
+    assert row(upper).worst(values[::-1])[1] == worst
+
+
+def test_unknown_value_is_the_worst():
+    values = [(("tt", 27.0, 0), 1.5), (("ss", -40.0, 0), math.nan)]
+    assert math.isnan(row(False).worst(values)[1])
+    assert not row(False).holds(math.nan)
+
+
+def test_margin_moves_the_limit_inward():
+    assert row(False, 2.0, {"add": 0.5}).target == 2.5
+    assert row(True, 1.0, {"add": 0.3}).target == pytest.approx(0.7)
+    assert row(False, 1.0, {"part": 0.1}).target == pytest.approx(1.1)
+    assert row(True, 1.0, {"part": 0.2}).target == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("value, holds", [(2.01, True), (1.99, False)])
+def test_gain_step_row_just_past_two_db(value, holds):
+    assert row(False, 2.0).holds(value) is holds
+
+
+# ------------------------------------------------------------------------------
+# Spec file
+# ------------------------------------------------------------------------------
+
+def test_committed_spec_loads():
+    spec = size.load_spec(SPEC, root=ROOT)
+    assert {row.name for row in spec.rows} == {"zt_high", "bw", "noise", "peaking", "thd", "idd", "gain_step"}
+    assert spec.rail["vdda"] == 1.75
+    assert len(spec.conditions) == 9
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"[grid]": "[gridd]"}, "gridd"),
+    ({"candidates": "candidates = 0"}, "candidates"),
+    ({"thd": "thd_typo = {add = 1.0}"}, "thd"),
+    ({"zt_high": "zt_high = {more = 1.5}"}, "zt_high"),
+    ({"mode": 'mode = "regulated"'}, "regulated"),
+    ({"vdda": "vdda = -1.75"}, "rail.vdda"),
+    ({"nfet_fingers": "nfet_fingers = []"}, "nfet_fingers"),
+    ({"c_in": "c_in = \"16f\""}, "c_in"),
+])
+def test_partial_or_bad_spec_is_refused(tmp_path, changes, message):
+    path = write_spec(tmp_path, spec_text(**changes))
+    with pytest.raises(size.SizeError, match=message):
+        size.load_spec(path, root=ROOT)
+
+
+def test_garbled_spec_is_refused(tmp_path):
+    path = write_spec(tmp_path, spec_text()[:300] + "\n[margins\n")
+    with pytest.raises(size.SizeError, match="not valid TOML"):
+        size.load_spec(path, root=ROOT)
+
+
+def test_missing_spec_is_refused(tmp_path):
+    with pytest.raises(size.SizeError, match="not found"):
+        size.load_spec(tmp_path / "none.toml", root=ROOT)
+
+
+def test_limits_of_another_kit_are_refused(tmp_path):
+    limits = (ROOT / "signoff/tia.limits.toml").read_text().replace('kit  = "sky130"', 'kit  = "nokit"')
+    (tmp_path / "limits.toml").write_text(limits)
+    path = write_spec(tmp_path, spec_text(limits=f'limits = "{tmp_path / "limits.toml"}"'))
+    with pytest.raises(size.SizeError, match="nokit"):
+        size.load_spec(path, root=ROOT)
+
+
+def test_row_without_a_model_is_refused(tmp_path):
+    rows = (ROOT / "signoff/tia.toml").read_text().replace('figure = "steps.step_min_db"',
+                                                            'figure = "steps.slew_v_ns"')
+    (tmp_path / "rows.toml").write_text(rows)
+    path = write_spec(tmp_path, spec_text(rows=f'rows = "{tmp_path / "rows.toml"}"'))
+    with pytest.raises(size.SizeError, match="slew_v_ns"):
+        size.load_spec(path, root=ROOT)
+
+
+# ------------------------------------------------------------------------------
+# Search on the tables
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def plain_steps():
+    """A search whose gain_step row carries no margin, and the biases of one core."""
+    search = size.Search(size.load_spec(SPEC, root=ROOT), log=lambda line: None)
+    rows = [replace(row, margin={"add": 0.0}) if row.name == "gain_step" else row for row in search.spec.rows]
+    search.spec = replace(search.spec, rows=rows)
+    core = search.blank(0.15, 8, 8)
+    return search, core, search.biases(core)
+
+
+@pytest.mark.parametrize("step_db, fails", [(1.98, True), (2.3, False)])
+def test_gain_step_just_past_its_limit(plain_steps, step_db, fails):
+    search, core, biases = plain_steps
+    design, reason = search.feedback(core, biases, step_db)
+    assert design is not None, reason
+    [gain_step] = [row for row in search.spec.rows if row.name == "gain_step"]
+    point, value = search.evaluation(design, biases).worst(gain_step)
+    print(f"steps of {step_db} dB at tt 27 C: least step {value:.3f} dB at {size.describe(point)}")
+    assert (value < 2.0) is fails
+    assert gain_step.holds(value) is not fails
+
+
+def test_infeasible_spec_names_the_row_and_writes_nothing(tmp_path, capsys):
+    text = spec_text(nfet_fingers="nfet_fingers   = [4]", pfet_fingers="pfet_fingers   = [8]",
+                     gain_step_db="gain_step_db   = [3.0]", bw="bw        = {part = 2.0}")
+    path = write_spec(tmp_path, text)
+    out = tmp_path / "out" / "sizing.json"
+    status = cli.main(["size", "tia", "--spec", str(path), "--out", str(out)])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 1
+    assert len(error) == 1 and "infeasible" in error[0] and "bw" in error[0]
+    assert not out.parent.exists() or not list(out.parent.iterdir())
+
+
+@pytest.mark.parametrize("arguments, status", [
+    (["--kit", "nokit"], 2),
+    (["--spec", "none.toml"], 2),
+])
+def test_command_errors_write_nothing(tmp_path, capsys, arguments, status):
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "tia", "--out", str(out), *arguments]) == status
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith("wenrix size")
+    assert not out.exists()

@@ -1,0 +1,863 @@
+# ==============================================================================
+# wenrix/size.py        TIA core sizing from a written specification
+# ==============================================================================
+
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from wenrix import kits, simulate, tia
+from wenrix.netlist import render_tia_core, write_atomic
+from wenrix.tables import TableError, open_tables
+
+GENERATOR = "wenrix size tia (wenrix/size.py)"
+CODES     = (0, 1, 2, 3)
+THERMAL   = 0.025852     # V, kT/q at 27 C, for the IREF law's reference point
+
+# figure -> bench and how the model gives it
+FIGURES = {
+    "ac.zt_dbohm":       "zt_dbohm",
+    "ac.bw_ghz":         "bw_ghz",
+    "ac.peaking_db":     "peaking_db",
+    "noise.in_rms_ua":   "in_rms_ua",
+    "tran.thd_pct":      "thd_pct",
+    "steps.step_min_db": "step_min_db",
+    "op.idd_ma":         "idd_ma",
+}
+BENCHES = {"ac": "benches/ac.sp", "noise": "benches/noise.sp", "steps": "benches/steps.sp",
+           "tran": "benches/tran.sp"}
+
+SPEC_KEYS = {
+    "top":     {"limits", "rows", "tables", "margins", "rail", "iref", "grid", "parts", "wiring"},
+    "rail":    {"mode", "vdda", "headroom", "bias_ma"},
+    "iref":    {"tt27_ua", "ratio", "resistor"},
+    "grid":    {"l", "nfet_fingers", "pfet_fingers", "gain_step_db", "rf3_step", "leg_step",
+                "segment_max", "switch_fingers", "switch_share", "cf_side", "candidates"},
+    "parts":   {"resistor", "resistor_w", "capacitor", "switch", "replica_cap", "decoder_nfet_w",
+                "decoder_pfet_w", "decoder_l"},
+    "wiring":  {"c_in", "c_in_finger", "c_out", "c_out_finger", "c_leg", "c_leg_out", "c_across",
+                "r_gate"},
+}
+
+# R_F3 and leg lengths are searched within these bounds, um
+LENGTH_RANGE = (0.5, 200.0)
+
+
+class SizeError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Specification
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    bound: float
+    upper: bool                # a max row
+    margin: dict               # {"add": x} or {"part": x}
+    corners: tuple
+    temps: tuple
+    gains: tuple
+    unit: str = ""
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    @property
+    def target(self):
+        """The limit moved inward by the margin."""
+        kind, value = next(iter(self.margin.items()))
+        shift = value if kind == "add" else abs(self.bound) * value
+        return self.bound - shift if self.upper else self.bound + shift
+
+    def holds(self, value, limit=None):
+        limit = self.target if limit is None else limit
+        if value is None or not math.isfinite(value):
+            return False
+        return value <= limit if self.upper else value >= limit
+
+    def worst(self, values):
+        """The (point, value) that stands furthest from the limit's good side;
+        an unknown value is the worst of all."""
+        def badness(item):
+            value = item[1]
+            if value is None or not math.isfinite(value):
+                return math.inf
+            return value if self.upper else -value
+        return max(values, key=badness)
+
+
+@dataclass
+class Spec:
+    path: Path
+    kit: str
+    tables: Path
+    corners: dict              # name -> {"vdd", "temp", "params", "process", "res", "cap"}
+    rows: list
+    rail: dict
+    iref: dict
+    grid: dict
+    parts: dict
+    allowance: tia.Allowance
+    limits_path: Path
+    rows_path: Path
+
+    @property
+    def conditions(self):
+        """Every corner and temperature that a row asks for, in a fixed order."""
+        points = []
+        for corner in self.corners:
+            temps = sorted({temp for row in self.rows if corner in row.corners for temp in row.temps})
+            points += [(corner, temp) for temp in temps]
+        return points
+
+
+def read_toml(path, label):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: {label} not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {label} is not valid TOML ({error})") from None
+
+
+def section(data, key, path):
+    if key not in data or not isinstance(data[key], dict):
+        raise SizeError(f"{path}: [{key}] is missing")
+    value = data[key]
+    unknown = set(value) - SPEC_KEYS.get(key, set(value))
+    missing = SPEC_KEYS.get(key, set()) - set(value)
+    if unknown:
+        raise SizeError(f"{path}: [{key}] has unknown keys {', '.join(sorted(unknown))}")
+    if missing:
+        raise SizeError(f"{path}: [{key}] lacks {', '.join(sorted(missing))}")
+    return value
+
+
+def number(value, label, path, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and not value > 0) or (not positive and value < 0):
+        kind = "a positive number" if positive else "a number of at least 0"
+        raise SizeError(f"{path}: {label} must be {kind}, not {value!r}")
+    return float(value)
+
+
+def numbers(value, label, path, whole=False, zero=False):
+    if not isinstance(value, list) or not value:
+        raise SizeError(f"{path}: {label} must be a non-empty list")
+    result = []
+    for item in value:
+        if whole and (isinstance(item, bool) or not isinstance(item, int) or item < 1):
+            raise SizeError(f"{path}: {label} takes positive whole numbers, not {item!r}")
+        result.append(item if whole else number(item, label, path, positive=not zero))
+    return result
+
+
+def load_spec(path, kit_name="sky130", root=None):
+    """The sizing input with the limits and rows that it names."""
+    path = Path(path)
+    root = Path(root) if root else Path.cwd()
+    data = read_toml(path, "sizing spec")
+    unknown = set(data) - SPEC_KEYS["top"]
+    if unknown:
+        raise SizeError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    for key in ("limits", "rows", "tables"):
+        if not isinstance(data.get(key), str):
+            raise SizeError(f"{path}: '{key}' must name a file or folder")
+
+    limits_path = root / data["limits"]
+    rows_path = root / data["rows"]
+    limits = read_toml(limits_path, "limits file")
+    own = read_toml(rows_path, "rows file")
+
+    kit = limits.get("kit")
+    if kit != kit_name:
+        raise SizeError(f"{limits_path}: kit is {kit!r}, but the sizing runs on {kit_name}")
+    known = kits.kit(kit_name)
+
+    # corners
+    corners = {}
+    for entry in limits.get("corner", []):
+        name = entry.get("name")
+        try:
+            kit_corner = known.corner(name)
+        except kits.KitError as error:
+            raise SizeError(f"{limits_path}: {error}") from None
+        if (entry.get("process"), entry.get("res", "nom"), entry.get("cap", "nom")) != \
+                (kit_corner.process, kit_corner.res, kit_corner.cap):
+            raise SizeError(f"{limits_path}: corner {name} differs from the tables' corner of that name")
+        params = entry.get("params", {})
+        for key in ("cpd_pad", "cpd_j", "rpd_s", "cload", "ipp_thd", "f_thd", "f_mid", "f_noise", "f_noise0"):
+            number(params.get(key), f"corner {name} params.{key}", limits_path)
+        corners[name] = {"vdd": number(entry.get("vdd"), f"corner {name} vdd", limits_path),
+                         "temp": float(entry.get("temp")), "params": dict(params)}
+    if not corners:
+        raise SizeError(f"{limits_path}: no [[corner]]")
+
+    # margins and rows
+    margins = section(data, "margins", path)
+    rows = []
+    for entry in limits.get("spec", []) + own.get("spec", []):
+        if entry.get("stretch"):
+            continue
+        name, figure = entry.get("name"), entry.get("figure")
+        if figure not in FIGURES:
+            raise SizeError(f"row {name}: the sizing has no model of {figure}")
+        if name not in margins:
+            raise SizeError(f"{path}: [margins] has no entry for row {name}")
+        margin = margins[name]
+        if not isinstance(margin, dict) or len(margin) != 1 or next(iter(margin)) not in ("add", "part"):
+            raise SizeError(f"{path}: margin of {name} must be {{add = x}} or {{part = x}}")
+        number(next(iter(margin.values())), f"margin of {name}", path, positive=False)
+        if ("min" in entry) == ("max" in entry):
+            raise SizeError(f"row {name}: the sizing takes a row with exactly one of min and max")
+        at = entry.get("at", {})
+        row_corners = tuple(entry.get("corners", list(corners)))
+        temps = tuple(float(temp) for temp in at.get("temp", []))
+        if not temps:
+            temps = tuple(sorted({corners[corner]["temp"] for corner in row_corners}))
+        rows.append(Row(name=name, figure=figure, bound=float(entry.get("min", entry.get("max"))),
+                        upper="max" in entry, margin=dict(margin), corners=row_corners, temps=temps,
+                        gains=tuple(int(gain) for gain in at.get("gain", [])), unit=entry.get("unit", "")))
+    extra = set(margins) - {row.name for row in rows}
+    if extra:
+        raise SizeError(f"{path}: [margins] names rows that no limits file holds: {', '.join(sorted(extra))}")
+    if not rows:
+        raise SizeError(f"{path}: the limits hold no binding row")
+
+    # rail, iref, grid, parts, wiring
+    rail = section(data, "rail", path)
+    if rail["mode"] != "fixed":
+        raise SizeError(f"{path}: rail mode {rail['mode']!r} is not built yet; use \"fixed\"")
+    for key in ("vdda", "headroom", "bias_ma"):
+        number(rail[key], f"rail.{key}", path, positive=key == "vdda")
+    iref = section(data, "iref", path)
+    number(iref["tt27_ua"], "iref.tt27_ua", path)
+    number(iref["ratio"], "iref.ratio", path)
+
+    grid = section(data, "grid", path)
+    numbers(grid["l"], "grid.l", path)
+    for key in ("nfet_fingers", "pfet_fingers", "switch_fingers"):
+        numbers(grid[key], f"grid.{key}", path, whole=True)
+    numbers(grid["gain_step_db"], "grid.gain_step_db", path)
+    numbers(grid["cf_side"], "grid.cf_side", path, zero=True)
+    for key in ("rf3_step", "leg_step", "segment_max", "switch_share"):
+        number(grid[key], f"grid.{key}", path)
+    if isinstance(grid["candidates"], bool) or not isinstance(grid["candidates"], int) or grid["candidates"] < 1:
+        raise SizeError(f"{path}: grid.candidates must be a positive whole number")
+
+    parts = section(data, "parts", path)
+    wiring = section(data, "wiring", path)
+    allowance = tia.Allowance(**{key: number(value, f"wiring.{key}", path, positive=False)
+                                 for key, value in wiring.items()})
+    return Spec(path=path, kit=kit_name, tables=root / data["tables"], corners=corners, rows=rows,
+                rail=rail, iref=iref, grid=grid, parts=parts, allowance=allowance,
+                limits_path=limits_path, rows_path=rows_path)
+
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+
+def rail(spec, corner, temp):
+    """VDDA and the rail's state; the regulated states come with the regulator."""
+    return spec.rail["vdda"], "fixed"
+
+
+def iref_law(spec, tables, reference):
+    """IREF of the law at one corner and temperature, uA. R1 keeps the
+    geometry that gives tt27_ua at tt 27 C and takes this corner's sheet."""
+    resistor = spec.iref["resistor"]
+    ratio = spec.iref["ratio"]
+    log8 = math.log(8)
+    base = reference.resistor(resistor)
+    r1 = ratio * THERMAL * log8 / (spec.iref["tt27_ua"] * 1e-6)
+    squares = (r1 - base["end"]) / base["sheet"]
+    if not squares > 0:
+        raise SizeError(f"iref: R1 of {r1:.0f} ohm is shorter than the heads of {resistor}")
+    fit = tables.resistor(resistor)
+    thermal = THERMAL * (tables.temp + 273.15) / 300.15
+    return 1e6 * ratio * thermal * log8 / (fit["sheet"] * squares + fit["end"])
+
+
+def conditions(spec):
+    result = {}
+    try:
+        reference = open_tables(spec.tables, spec.kit, "tt", 27.0)
+        for corner, temp in spec.conditions:
+            tables = open_tables(spec.tables, spec.kit, corner, temp)
+            vdda, state = rail(spec, corner, temp)
+            entry = spec.corners[corner]
+            params = dict(entry["params"], iref_ua=iref_law(spec, tables, reference))
+            result[(corner, temp)] = tia.Condition(corner=corner, temp=temp, tables=tables,
+                                                   vdd=entry["vdd"], vdda=vdda, rail=state,
+                                                   params=params)
+    except TableError as error:
+        raise SizeError(str(error)) from None
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Model figures of one design
+# ------------------------------------------------------------------------------
+
+class Evaluation:
+    """Model figures of one design, computed once each on demand."""
+
+    def __init__(self, spec, design, points, biases):
+        self.spec = spec
+        self.design = design
+        self.points = points
+        self.biases = biases
+        self.cache = {}
+
+    def response(self, key, code):
+        name = ("response", key, code)
+        if name not in self.cache:
+            condition = self.points[key]
+            frequency = tia.sweep(condition.params["f_mid"])
+            zt = tia.transimpedance(condition, self.design, code, frequency, self.spec.allowance,
+                                    self.biases[key])
+            self.cache[name] = tia.response_figures(frequency, zt, condition.params["f_mid"])
+        return self.cache[name]
+
+    def midband(self, key, code):
+        name = ("midband", key, code)
+        if name not in self.cache:
+            condition = self.points[key]
+            zt = tia.transimpedance(condition, self.design, code, np.array([condition.params["f_mid"]]),
+                                    self.spec.allowance, self.biases[key])[0]
+            self.cache[name] = 20 * math.log10(abs(zt)) if zt.real > 0 else math.nan
+        return self.cache[name]
+
+    def figure(self, figure, key, code):
+        condition = self.points[key]
+        if figure == "zt_dbohm":
+            return self.midband(key, code)
+        if figure in ("bw_ghz", "peaking_db"):
+            return self.response(key, code)[figure]
+        if figure == "in_rms_ua":
+            name = ("noise", key, code)
+            if name not in self.cache:
+                self.cache[name] = 1e6 * tia.input_noise(condition, self.design, code, self.spec.allowance,
+                                                         self.biases[key])
+            return self.cache[name]
+        if figure == "thd_pct":
+            name = ("thd", key, code)
+            if name not in self.cache:
+                try:
+                    self.cache[name] = tia.distortion(condition, self.design, code, self.biases[key])
+                except (tia.ModelError, TableError, np.linalg.LinAlgError):
+                    self.cache[name] = math.nan
+            return self.cache[name]
+        if figure == "step_min_db":
+            levels = [self.midband(key, code) for code in CODES]
+            return min(high - low for low, high in zip(levels, levels[1:]))
+        if figure == "idd_ma":
+            return 1e3 * tia.supply_current(condition, self.design, self.biases[key]) + self.spec.rail["bias_ma"]
+        raise SizeError(f"no model of {figure}")
+
+    def row_values(self, row):
+        figure = FIGURES[row.figure]
+        values = []
+        for corner in row.corners:
+            for temp in row.temps:
+                for code in (row.gains or (None,)):
+                    point = (corner, temp, code)
+                    values.append((point, self.figure(figure, (corner, temp), code if code is not None else 3)))
+        return values
+
+    def worst(self, row):
+        return row.worst(self.row_values(row))
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Candidate:
+    design: tia.Design
+    current: float             # A, both inverters at tt 27 C
+    step_db: float
+    worst: dict = field(default_factory=dict)      # row -> (point, value)
+    failed: str = ""
+
+    def shortfall(self, rows):
+        """Largest miss of a row's target, as a share of its limit."""
+        largest = 0.0
+        for row in rows:
+            point, value = self.worst.get(row.name, (None, math.nan))
+            if value is None or not math.isfinite(value):
+                return math.inf
+            miss = (value - row.target) if row.upper else (row.target - value)
+            largest = max(largest, miss / max(abs(row.bound), 1e-12))
+        return largest
+
+
+def snap(value, step):
+    return round(round(value / step) * step, 6)
+
+
+def bisect_length(check, step, low=LENGTH_RANGE[0], high=LENGTH_RANGE[1]):
+    """Least length on the step grid for which check(length) holds; check must
+    turn from False to True as the length grows."""
+    low_index, high_index = math.ceil(low / step), math.floor(high / step)
+    if not check(high_index * step):
+        return None
+    if check(low_index * step):
+        return snap(low_index * step, step)
+    while high_index - low_index > 1:
+        middle = (low_index + high_index) // 2
+        if check(middle * step):
+            high_index = middle
+        else:
+            low_index = middle
+    return snap(high_index * step, step)
+
+
+def split(length, spec, step):
+    """Segments no longer than segment_max, each on the step grid."""
+    segments = max(1, math.ceil(length / spec.grid["segment_max"] - 1e-9))
+    return segments, snap(length / segments, step)
+
+
+class Search:
+    def __init__(self, spec, log=print):
+        self.spec = spec
+        self.points = conditions(spec)
+        self.reference = ("tt", 27.0)
+        if self.reference not in self.points:
+            raise SizeError("the rows ask for no tt 27 C point, which the gain map is set at")
+        self.log = log
+        self.rows = {row.name: row for row in spec.rows}
+
+    def row_of(self, figure):
+        return [row for row in self.spec.rows if FIGURES[row.figure] == figure]
+
+    def cores(self):
+        grid = self.spec.grid
+        reference = self.points[self.reference]
+        found = []
+        for l, nfet, pfet in itertools.product(grid["l"], grid["nfet_fingers"], grid["pfet_fingers"]):
+            if nfet % 4 or pfet % 4:
+                raise SizeError(f"{self.spec.path}: finger counts must be multiples of 4, "
+                                f"not {nfet} and {pfet}")
+            design = self.blank(l, nfet, pfet)
+            try:
+                current = tia.supply_current(reference, design)
+            except (tia.ModelError, TableError):
+                continue
+            found.append((current, l, nfet, pfet))
+        return sorted(found)
+
+    def blank(self, l, nfet, pfet):
+        unit = tia.Branch(l=5.0, segments=1, switch_fingers=max(self.spec.grid["switch_fingers"]))
+        return tia.Design(l=l, nfet_fingers=nfet, pfet_fingers=pfet, rf3=tia.Branch(l=5.0, segments=1),
+                          legs=(unit, unit, unit), replica_cap=self.spec.parts["replica_cap"])
+
+    def biases(self, design):
+        return {key: tia.Bias(condition, design) for key, condition in self.points.items()}
+
+    def evaluation(self, design, biases):
+        return Evaluation(self.spec, design, self.points, biases)
+
+    # --------------------------------------------------------------------------
+    # One core
+    # --------------------------------------------------------------------------
+
+    def feedback(self, core, biases, step_db):
+        """R_F3, legs, switches and feedback capacitors for one core and gain map."""
+        spec = self.spec
+        grid = spec.grid
+        zt_rows = self.row_of("zt_dbohm")
+
+        # R_F3: the least length that holds every transimpedance row
+        def holds_zt(length):
+            segments, l = split(length, spec, grid["rf3_step"])
+            design = replace(core, rf3=tia.Branch(l=l, segments=segments))
+            evaluation = self.evaluation(design, biases)
+            return all(row.holds(evaluation.worst(row)[1]) for row in zt_rows)
+
+        if zt_rows:
+            length = bisect_length(holds_zt, grid["rf3_step"])
+            if length is None:
+                return None, "zt_high: no R_F3 length reaches the transimpedance"
+        else:
+            length = 10.0
+        segments, l = split(length, spec, grid["rf3_step"])
+        design = replace(core, rf3=tia.Branch(l=l, segments=segments))
+
+        # legs for equal steps at tt 27 C
+        top = self.evaluation(design, biases).midband(self.reference, 3)
+        legs = list(design.legs)
+        for index in range(tia.LEG_COUNT):
+            code = 2 - index
+            target = top - (3 - code) * step_db
+            fingers = max(grid["switch_fingers"])
+            for _ in range(2):
+                leg = self.solve_leg(design, biases, legs, index, code, target, fingers)
+                if leg is None:
+                    return None, f"gain_step: leg {index + 1} cannot reach {target:.2f} dBohm"
+                fingers = self.switch_fingers(biases, leg)
+            legs[index] = self.solve_leg(design, biases, legs, index, code, target, fingers)
+            if legs[index] is None:
+                return None, f"gain_step: leg {index + 1} cannot reach {target:.2f} dBohm"
+            design = replace(design, legs=tuple(legs))
+
+        # feedback capacitors, the smallest that holds the peaking at each code
+        peaking_rows = self.row_of("peaking_db")
+        for code in (3, 2, 1, 0):
+            best = None
+            for side in sorted(grid["cf_side"]):
+                trial = self.with_cf(design, code, side)
+                evaluation = self.evaluation(trial, biases)
+                values = [(point, value) for row in peaking_rows
+                          for point, value in evaluation.row_values(row) if point[2] in (code, None)]
+                worst = max((value for _, value in values), default=0.0)
+                if best is None or worst < best[0]:
+                    best = (worst, side)
+                if all(row.holds(value) for row in peaking_rows for _, value in values):
+                    best = (worst, side)
+                    break
+            design = self.with_cf(design, code, best[1])
+        return design, ""
+
+    def with_cf(self, design, code, side):
+        if code == 3:
+            return replace(design, rf3=replace(design.rf3, cf=side))
+        legs = list(design.legs)
+        legs[2 - code] = replace(legs[2 - code], cf=side)
+        return replace(design, legs=tuple(legs))
+
+    def solve_leg(self, design, biases, legs, index, code, target, fingers):
+        grid = self.spec.grid
+
+        def reaches(length):
+            segments, l = split(length, self.spec, grid["leg_step"])
+            trial = list(legs)
+            trial[index] = tia.Branch(l=l, segments=segments, switch_fingers=fingers)
+            level = self.evaluation(replace(design, legs=tuple(trial)), biases).midband(self.reference, code)
+            return math.isfinite(level) and level >= target
+
+        length = bisect_length(reaches, grid["leg_step"])
+        if length is None:
+            return None
+        # the nearer of the two grid lengths around the target
+        below = snap(length - grid["leg_step"], grid["leg_step"])
+        choices = [length] if below < LENGTH_RANGE[0] else [below, length]
+        best = None
+        for choice in choices:
+            segments, l = split(choice, self.spec, grid["leg_step"])
+            trial = list(legs)
+            trial[index] = tia.Branch(l=l, segments=segments, switch_fingers=fingers)
+            level = self.evaluation(replace(design, legs=tuple(trial)), biases).midband(self.reference, code)
+            if math.isfinite(level) and (best is None or abs(level - target) < best[0]):
+                best = (abs(level - target), trial[index])
+        return best[1] if best else None
+
+    def switch_fingers(self, biases, leg):
+        """Fewest fingers whose on-resistance stays within the share at every corner."""
+        grid = self.spec.grid
+        for fingers in sorted(grid["switch_fingers"]):
+            worst = 0.0
+            for key, bias in biases.items():
+                resistance = self.points[key].tables.resistance(tia.RESISTOR, leg.l) * leg.segments
+                worst = max(worst, 1 / bias.switch(fingers)[0] / resistance)
+            if worst <= grid["switch_share"]:
+                return fingers
+        return max(grid["switch_fingers"])
+
+    def judge(self, candidate, biases):
+        """Every row at its worst corner; distortion, the slowest, last."""
+        evaluation = self.evaluation(candidate.design, biases)
+        order = sorted(self.spec.rows, key=lambda row: FIGURES[row.figure] == "thd_pct")
+        for row in order:
+            candidate.worst[row.name] = evaluation.worst(row)
+            point, value = candidate.worst[row.name]
+            if not row.holds(value):
+                candidate.failed = f"{row.name}: {value:.4g} {row.unit} at {describe(point)}"
+                return False
+        return True
+
+    def run(self):
+        """Feasible candidates in rising order of tt 27 C current, at most the
+        grid's count, and the closest miss."""
+        feasible, closest = [], None
+        for current, l, nfet, pfet in self.cores():
+            core = self.blank(l, nfet, pfet)
+            try:
+                biases = self.biases(core)
+            except (tia.ModelError, TableError) as error:
+                self.log(f"  core {nfet}n/{pfet}p L {l:g}: {error}")
+                continue
+            for step_db in self.spec.grid["gain_step_db"]:
+                try:
+                    design, reason = self.feedback(core, biases, step_db)
+                except (tia.ModelError, TableError) as error:
+                    design, reason = None, str(error)
+                candidate = Candidate(design=design, current=current, step_db=step_db)
+                if design is None:
+                    candidate.failed = reason
+                elif self.judge(candidate, biases):
+                    feasible.append(candidate)
+                self.log(f"  core {nfet}n/{pfet}p L {l:g}, {current * 1e3:.3f} mA, steps {step_db:g} dB: "
+                         f"{candidate.failed or 'meets every row'}")
+                if design is not None and (closest is None or
+                                           candidate.shortfall(self.spec.rows) < closest.shortfall(self.spec.rows)):
+                    closest = candidate
+                if design is not None and not candidate.failed:
+                    break
+            if len(feasible) >= self.spec.grid["candidates"]:
+                break
+        return feasible, closest
+
+
+def describe(point):
+    corner, temp, code = point
+    text = f"{corner} {temp:g} C"
+    return text if code is None else f"{text} code {code}"
+
+
+# ------------------------------------------------------------------------------
+# ngspice check of a candidate
+# ------------------------------------------------------------------------------
+
+def check_runs(spec, candidate):
+    """One bench run at the worst point of each row, shared where they meet."""
+    runs = {}
+    for row in spec.rows:
+        if row.bench not in BENCHES:
+            continue
+        point, _ = candidate.worst[row.name]
+        corner, temp, code = point
+        key = (row.bench, corner, temp, code)
+        runs.setdefault(key, []).append(row)
+    return runs
+
+
+def with_allowance(netlist, allowance, design):
+    """The schematic with the wiring allowance inside tia_core: capacitors,
+    and a resistor between each input and its inverter's gates."""
+    lines = ["* wiring allowance of the sizing"]
+    inverters = {"IN": ("xmn", "xmp"), "INR": ("xmnr", "xmpr")}
+    text = netlist
+    for tag, source, output, leg in (("", "IN", "OUTN", "LEG"), ("r", "INR", "OUTP", "RLEG")):
+        lines += [f"cwin{tag} {source} VSS {allowance.input(design)!r}",
+                  f"cwout{tag} {output} VSS {allowance.output(design)!r}",
+                  f"cwacross{tag} {source} {output} {allowance.c_across!r}"]
+        for index in range(1, tia.LEG_COUNT + 1):
+            lines += [f"cwleg{index}{tag} {leg}{index} VSS {allowance.c_leg!r}",
+                      f"cwlegout{index}{tag} {leg}{index} {output} {allowance.c_leg_out!r}"]
+        if allowance.r_gate:
+            lines.append(f"rwgate{tag} {source} GATE{tag} {allowance.gate(design)!r}")
+            for name in inverters[source]:
+                pattern = re.compile(rf"^({name}\s+\S+\s+){source}(\s)", re.M)
+                text, count = pattern.subn(rf"\g<1>GATE{tag}\g<2>", text)
+                if count != 1:
+                    raise SizeError(f"the rendered schematic has no single inverter {name}")
+    if text.count(".ends tia_core") != 1:
+        raise SizeError("the rendered schematic has no single '.ends tia_core'")
+    return text.replace(".ends tia_core", "\n".join(lines) + "\n\n.ends tia_core")
+
+
+def simulate_candidate(spec, candidate, folder, jobs):
+    """Each row's figure in ngspice at its worst point, on the schematic with
+    the wiring allowance that the model carries."""
+    sizing = sizing_of(spec, candidate.design, [], {})
+    netlist = with_allowance(render_tia_core(sizing), spec.allowance, candidate.design)
+    runs = check_runs(spec, candidate)
+    root = Path.cwd()
+
+    def one(item):
+        (bench, corner, temp, code), _ = item
+        entry = spec.corners[corner]
+        extra = {"gain": code if code is not None else 3}
+        text = simulate.deck(spec.kit, corner, temp, entry["vdd"], entry["params"], netlist,
+                             root / BENCHES[bench], extra)
+        name = f"{bench}_{corner}_{temp:g}_{extra['gain']}"
+        return simulate.run(text, Path(folder) / name)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, runs.items()))
+    checks = []
+    for ((bench, corner, temp, code), rows), figures in zip(runs.items(), results):
+        for row in rows:
+            name = row.figure.split(".")[1]
+            value = figures.get(name, math.nan)
+            checks.append({"row": row.name, "corner": corner, "temp": temp, "gain": code,
+                           "model": round(candidate.worst[row.name][1], 4),
+                           "ngspice": round(value, 4) if math.isfinite(value) else None,
+                           "holds": row.holds(value)})
+    return checks
+
+
+# ------------------------------------------------------------------------------
+# Predictions and output
+# ------------------------------------------------------------------------------
+
+def predictions(search, design):
+    biases = search.biases(design)
+    evaluation = search.evaluation(design, biases)
+    entries = []
+    for (corner, temp), condition in search.points.items():
+        for code in CODES:
+            figures = evaluation.response((corner, temp), code)
+            entries.append({
+                "corner": corner, "temp": temp, "gain": code,
+                "zt_dbohm": round(figures["zt_dbohm"], 3),
+                "bw_ghz": round(figures["bw_ghz"], 4),
+                "peaking_db": round(figures["peaking_db"], 3),
+                "in_rms_ua": round(evaluation.figure("in_rms_ua", (corner, temp), code), 4),
+                "thd_pct": round(evaluation.figure("thd_pct", (corner, temp), code), 3) if code == 0 else None,
+                "idd_ma": round(evaluation.figure("idd_ma", (corner, temp), code), 4),
+                "vdda": condition.vdda,
+                "rail": condition.rail,
+                "trip_v": round(biases[(corner, temp)].volts, 4),
+                "iref_ua": round(condition.params["iref_ua"], 3),
+            })
+    return entries
+
+
+def sizing_of(spec, design, entries, extra):
+    parts = spec.parts
+
+    def branch(item, leg):
+        entry = {"l": item.l, "segments": item.segments}
+        if leg:
+            entry["switch_fingers"] = item.switch_fingers
+        if item.cf:
+            entry["cf"] = {"w": item.cf, "l": item.cf}
+        return entry
+
+    sizing = {
+        "generator": f"{GENERATOR} from {spec.path.as_posix()}",
+        "vdda_bench": spec.rail["vdda"],
+        "core": {
+            "nfet": {"model": f"{tia.PREFIX}{tia.NFET}", "w": tia.CORE_FINGER, "l": design.l,
+                     "fingers": design.nfet_fingers},
+            "pfet": {"model": f"{tia.PREFIX}{tia.PFET}", "w": tia.CORE_FINGER, "l": design.l,
+                     "fingers": design.pfet_fingers},
+        },
+        "feedback": {
+            "model": parts["resistor"],
+            "w": parts["resistor_w"],
+            "cf_model": parts["capacitor"],
+            "rf3": branch(design.rf3, False),
+            "legs": [branch(leg, True) for leg in design.legs],
+        },
+        "switch": {"model": parts["switch"], "w": tia.SWITCH_FINGER, "l": tia.SWITCH_L},
+        "decoder": {"nfet": {"w": parts["decoder_nfet_w"], "l": parts["decoder_l"]},
+                    "pfet": {"w": parts["decoder_pfet_w"], "l": parts["decoder_l"]}},
+        "replica_cap": {"model": parts["capacitor"], "w": design.replica_cap, "l": design.replica_cap},
+    }
+    sizing.update(extra)
+    if entries:
+        sizing["predictions"] = entries
+    return sizing
+
+
+def size(spec, jobs=None, work=None, log=print):
+    """Sizes the core; returns the sizing dictionary. Nothing is written here."""
+    search = Search(spec, log)
+    feasible, closest = search.run()
+    if not feasible:
+        if closest is None:
+            raise SizeError("no core of the grid has a trip point inside the tables")
+        raise SizeError(f"infeasible: best candidate misses {closest.failed}")
+
+    jobs = jobs or len(os.sched_getaffinity(0))
+    work = Path(work or tempfile.mkdtemp(prefix="wenrix-size-"))
+    chosen, checks = None, []
+    for index, candidate in enumerate(feasible):
+        checks = simulate_candidate(spec, candidate, work / f"candidate{index}", jobs)
+        missed = [check for check in checks if not check["holds"]]
+        log(f"  ngspice check of candidate {index}: "
+            + ("every row holds" if not missed else
+               "; ".join(f"{check['row']} {check['ngspice']} at {check['corner']} {check['temp']:g} C"
+                         for check in missed)))
+        if not missed:
+            chosen = candidate
+            break
+    if chosen is None:
+        raise SizeError(f"infeasible: every candidate missed a row in ngspice, the last "
+                        f"{missed[0]['row']} at {missed[0]['ngspice']}")
+    shutil.rmtree(work, ignore_errors=True)
+
+    entries = predictions(search, chosen.design)
+    reference = search.points[search.reference]
+    estimate, b2, b3 = tia.personick_noise(reference, chosen.design, 3, spec.allowance)
+    extra = {
+        "spec": spec.path.as_posix(),
+        "gain_step_db": chosen.step_db,
+        "current_tt27_ma": round(chosen.current * 1e3, 4),
+        "worst": {name: {"point": describe(point), "value": round(value, 4)}
+                  for name, (point, value) in chosen.worst.items()},
+        "personick": {"in_rms_ua": round(estimate * 1e6, 4), "b2": round(b2, 4), "b3": round(b3, 4)},
+        "check": checks,
+    }
+    return sizing_of(spec, chosen.design, entries, extra)
+
+
+def dumps(sizing):
+    """JSON with one line for each prediction and check entry."""
+    lines = ["{"]
+    items = list(sizing.items())
+    for position, (key, value) in enumerate(items):
+        comma = "," if position < len(items) - 1 else ""
+        if key in ("predictions", "check") and isinstance(value, list):
+            entries = [f"  {json.dumps(entry)}" for entry in value]
+            lines.append(f" {json.dumps(key)}: [")
+            lines += [entry + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
+            lines.append(f" ]{comma}")
+        else:
+            text = json.dumps(value, indent=1).replace("\n", "\n ")
+            lines.append(f" {json.dumps(key)}: {text}{comma}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(sizing, path):
+    write_atomic(path, dumps(sizing))
+
+
+def report(sizing, log=print):
+    """The chosen sizes, the gain map and the predictions, as a short table."""
+    core = sizing["core"]
+    feedback = sizing["feedback"]
+    log(f"core: nfet {core['nfet']['fingers']} x {core['nfet']['w']:g}/{core['nfet']['l']:g} um, "
+        f"pfet {core['pfet']['fingers']} x {core['pfet']['w']:g}/{core['pfet']['l']:g} um, "
+        f"{sizing['current_tt27_ma']:.3f} mA at tt 27 C")
+    rf3 = feedback["rf3"]
+    log(f"R_F3: {rf3['segments']} x {rf3['l']:g} um, C_F {rf3.get('cf', {}).get('w', 0):g} um")
+    for index, leg in enumerate(feedback["legs"], 1):
+        log(f"leg {index}: {leg['segments']} x {leg['l']:g} um, switch {leg['switch_fingers']} fingers, "
+            f"C_F {leg.get('cf', {}).get('w', 0):g} um")
+    log(f"{'corner':<6} {'C':>5} {'code':>4} {'Z_T dBohm':>9} {'BW GHz':>7} {'peak dB':>7} "
+        f"{'noise uA':>8} {'THD %':>6} {'idd mA':>7} {'VDDA':>5} rail")
+    for entry in sizing["predictions"]:
+        thd = "" if entry["thd_pct"] is None else f"{entry['thd_pct']:.2f}"
+        log(f"{entry['corner']:<6} {entry['temp']:>5g} {entry['gain']:>4} {entry['zt_dbohm']:>9.2f} "
+            f"{entry['bw_ghz']:>7.3f} {entry['peaking_db']:>7.3f} {entry['in_rms_ua']:>8.4f} {thd:>6} "
+            f"{entry['idd_ma']:>7.3f} {entry['vdda']:>5.2f} {entry['rail']}")
+    personick = sizing["personick"]
+    log(f"Personick at tt 27 C, code 3: {personick['in_rms_ua']:.4f} uA rms "
+        f"(b2 {personick['b2']:.3f}, b3 {personick['b3']:.3f}, both taken to f_noise)")
+    for check in sizing["check"]:
+        log(f"ngspice {check['row']:<10} {check['corner']} {check['temp']:g} C code {check['gain']}: "
+            f"model {check['model']}, ngspice {check['ngspice']}")
