@@ -34,8 +34,10 @@ The findings R1 to R13 are listed below.
        gave 0.25 dB and 3.34 GHz, and hid a sign change of Z_T at code 0.
      - high
      - A two-node nodal model with the inverter's admittances and C_gd as a feedback element.
-     - Not built. `wenrix size tia` will add the unit test of the model against the schematic within 5 %.
-       Until then the hand-picked sizes are judged only by the extracted ac bench under `signoff run`.
+     - Built in wenrix/tia.py, with the switches at their V_SB, the resistor body capacitance and a wiring
+       allowance. tests/test_tia_model.py holds Z_T(0) and bandwidth within 5 % of the ngspice schematic
+       at tt 27 °C at every gain code, and peaking within 5 % or 0.02 dB, whichever is larger. The sizing
+       simulates its choice at each row's worst corner and takes the next candidate on a miss.
    * - R2
      - Table capacitances of a single finger with AD = AS = 0 left out the junctions and disagreed with the
        AC admittances by over 20 %.
@@ -50,14 +52,17 @@ The findings R1 to R13 are listed below.
      - The noise prediction used b2 and b3 at the −3 dB bandwidth, 26 to 190 % above the bench's integral.
      - medium
      - Predict the bench's own integral from 10 kHz to 1 GHz with both halves.
-     - Not built. The stretch row noise_prediction stays pending until `wenrix size tia` writes a
-       prediction.
+     - tests/test_tia_model.py holds the model's integral within 10 % of .noise on the schematic at
+       tt 27 °C. The stretch row noise_prediction compares the prediction in views/tia/sizing.json with
+       the extracted noise bench (doc/size_tia.md, section 4).
    * - R4
      - A core of 36 µA passed every linear row and gave 11.1 % THD at code 0, ss −40 °C.
      - high
      - Cores sized for about 150 µA or more per inverter at ss −40 °C, and gm R_F ≥ 3 at the low gain.
-     - The hand-picked sizes in views/tia/sizing.json follow the rule. The THD row waits for tran.sp and
-       stays pending.
+     - `wenrix size tia` estimates THD at every corner from the static transfer and an FFT, and the
+       binding row thd is measured by benches/tran.sp on the extracted netlist. tests/test_tia_model.py
+       holds the estimate within 1 point of tran.sp at tt 27 °C, code 0, and tests/test_benches.py holds
+       tran.sp within 0.1 point of a numpy FFT and of ngspice's fourier on the same waveform.
    * - R5
      - Two binary legs cannot reach four evenly spaced gains.
      - medium
@@ -106,7 +111,8 @@ The findings R1 to R13 are listed below.
      - high
      - The effect of each fault is computed before it is planted, and a fault that is not caught stays
        listed as a miss.
-     - Not built. The fault input_width_halved stays pending.
+     - Not built. The sizing model can now compute the effect of a halved input width at every corner,
+       but the fault input_width_halved itself stays pending.
    * - R13
      - The CI step budgets had no slack.
      - low
@@ -145,11 +151,11 @@ They are listed below with what the design now does about each.
      - Only code 3 has a limit, so legs that leave codes 1 and 2 within 0.3 dB of code 3 pass every row.
      - The project's own row gain_step in signoff/tia.toml: midband Z_T rises by at least 2 dB from each
        code to the next, on the extracted netlist at every corner and temperature (benches/steps.sp).
-       `wenrix size tia` will take the same least step as a constraint.
-     - Fixed. On the schematic at ss −40 °C the hand-picked legs give 54.48, 58.26, 61.78 and 65.13 dBΩ
-       for codes 0 to 3, steps of 3.77, 3.53 and 3.35 dB (`signoff sim signoff/tia.toml steps --corner ss
-       --schematic --at temp=-40` on the commit that brought this sentence). After extraction the least
-       step is 2.98 to 3.33 dB over the corners (doc/tia_core.md, section 5).
+       `wenrix size tia` takes the same least step, with a 0.5 dB margin, as a constraint.
+     - Fixed. The sizing solves the legs for steps of 3 dB at tt 27 °C and predicts a least step of
+       2.84 dB at ss 125 °C. After extraction the least step is 2.82 to 3.29 dB over the corners
+       (doc/tia_core.md, section 5). tests/test_size.py sizes legs for 1.98 and 2.3 dB steps and checks
+       that the row fails and holds.
 
 4 Findings on the bias interface
 ================================

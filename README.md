@@ -1,6 +1,6 @@
 # wenrix
 
-wenrix sizes, draws and signs off the front end of an optical receiver on SKY130 (sky130_fd_pr). The front end is an inverter-based shunt-feedback transimpedance amplifier (TIA) with a 2-bit switched feedback resistor and a full replica for a pseudo-differential output. The tool turns device sizes into a SPICE schematic and a KLayout layout drawn with its own klayout.db primitives, and proves the sizes after Magic extraction with the project's ngspice benches.
+wenrix sizes, draws and signs off the front end of an optical receiver on SKY130 (sky130_fd_pr). The front end is an inverter-based shunt-feedback transimpedance amplifier (TIA) with a 2-bit switched feedback resistor and a full replica for a pseudo-differential output. The tool sizes the TIA core from a written specification and device tables, turns the sizes into a SPICE schematic and a KLayout layout drawn with its own klayout.db primitives, and proves them after Magic extraction with the project's ngspice benches.
 
 ## 1 Commands
 
@@ -21,10 +21,12 @@ The make targets are listed below.
 | lock | copies the locked specification from ../shared/lock into signoff/ (not run in CI) |
 | lut | `wenrix lut --corner tt,ss,ff`, the device tables in build/lut |
 | bound | `wenrix bound --cin 104f --bw 1.2G`, the transimpedance limit and optimum R_F |
+| size | `wenrix size tia --spec specs/tia.toml`, which writes views/tia/sizing.json, the sizes with their predictions |
+| resize | the same sizing into build/views/sizing.json, which the sign-off compares with the committed one |
 | schematic | renders build/views/tia_core.spice from views/tia/sizing.json |
 | layout | draws build/gds/tia_core.gds from views/tia/sizing.json |
-| signoff | `wenrix signoff tia`, which runs `signoff run signoff/tia.toml` |
-| check | install, lut, bound, layout, schematic, the whole sign-off run, the pending list, then pytest; a pytest run that collects no test fails |
+| signoff | resize, layout and schematic, then `wenrix signoff tia`, which runs `signoff run signoff/tia.toml` |
+| check | install, lut, bound, resize, layout, schematic, the whole sign-off run, the pending list, then pytest; a pytest run that collects no test fails |
 
 ## 2 Sign-off
 
@@ -36,10 +38,11 @@ The repository holds the sources below. Nothing in build/ is committed.
 
 | Path | Holds |
 |---|---|
-| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, netlist, layout/ |
+| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the model), size (the search), simulate, prediction, netlist, layout/ |
 | wenrix/templates/ | jinja2 template of the schematic |
-| views/tia/ | sizing.json (the sizes) and tia_core.spice, rendered from it |
-| benches/ | ngspice benches |
+| specs/ | tia.toml, the sizing input: margins, grid, rail, IREF law, parts and wiring allowance |
+| views/tia/ | sizing.json (the sizes and predictions, written by `wenrix size tia`) and tia_core.spice, rendered from it |
+| benches/ | ngspice benches (ac, noise, steps, tran) |
 | signoff/ | tia.toml, the locked limits copies and the pending list |
-| doc/ | design_review.rst, tia_core.md (datasheet), lut.md (device tables), bound.md (transimpedance limit) |
+| doc/ | design_review.rst, tia_core.md (datasheet), size_tia.md (sizing method), lut.md (device tables), bound.md (transimpedance limit) |
 | tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for patches |
