@@ -175,3 +175,59 @@ def test_command_errors_write_nothing(tmp_path, capsys, arguments, status):
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and error[0].startswith("wenrix size")
     assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Check decks
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def rendered():
+    from wenrix import tia
+    from wenrix.netlist import load_sizing, render_tia_core
+
+    sizing = load_sizing(ROOT / "views/tia/sizing.json")
+    return render_tia_core(sizing), tia.design_of(sizing)
+
+
+def test_allowance_moves_every_gate_behind_its_resistor(rendered):
+    from wenrix import tia
+
+    netlist, design = rendered
+    allowance = tia.Allowance(c_in=1e-15, c_out=2e-15, r_gate=1200.0)
+    text = size.with_allowance(netlist, allowance, design)
+    for name, gate in (("xmn", "GATE"), ("xmp", "GATE"), ("xmnr", "GATEr"), ("xmpr", "GATEr")):
+        [line] = [line for line in text.splitlines() if line.split()[:1] == [name]]
+        assert line.split()[2] == gate
+    fingers = design.nfet_fingers + design.pfet_fingers
+    assert f"rwgate IN GATE {1200.0 / fingers!r}" in text
+    assert text.index("cwin IN VSS") < text.index(".ends tia_core")
+
+
+@pytest.mark.parametrize("damage", [".ends tia_core", "xmn "])
+def test_allowance_refuses_a_damaged_netlist(rendered, damage):
+    from wenrix import tia
+
+    netlist, design = rendered
+    broken = netlist.replace(damage, "* removed ", 1)
+    with pytest.raises(size.SizeError):
+        size.with_allowance(broken, tia.Allowance(r_gate=1200.0), design)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("bw_ghz = 1.5\nerror: Z_T does not fall 3 dB\n", "error"),
+    ("bw_ghz = 1.5\nbw_ghz = 1.6\n", "twice"),
+    ("bw_ghz = nan\n", "finite"),
+])
+def test_bench_output_that_must_fail(output, message):
+    from wenrix import simulate
+
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.figures_of(output)
+
+
+def test_bench_output_is_read():
+    from wenrix import simulate
+
+    assert simulate.figures_of("Circuit: x\nbw_ghz = 1.5\npeaking_db = 0.25\nnote = text\n") == \
+        {"bw_ghz": 1.5, "peaking_db": 0.25}

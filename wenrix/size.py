@@ -782,22 +782,26 @@ def size(spec, jobs=None, work=None, log=print):
         raise SizeError(f"infeasible: best candidate misses {closest.failed}")
 
     jobs = jobs or len(os.sched_getaffinity(0))
+    own = work is None
     work = Path(work or tempfile.mkdtemp(prefix="wenrix-size-"))
     chosen, checks = None, []
-    for index, candidate in enumerate(feasible):
-        checks = simulate_candidate(spec, candidate, work / f"candidate{index}", jobs)
-        missed = [check for check in checks if not check["holds"]]
-        log(f"  ngspice check of candidate {index}: "
-            + ("every row holds" if not missed else
-               "; ".join(f"{check['row']} {check['ngspice']} at {check['corner']} {check['temp']:g} C"
-                         for check in missed)))
-        if not missed:
-            chosen = candidate
-            break
+    try:
+        for index, candidate in enumerate(feasible):
+            checks = simulate_candidate(spec, candidate, work / f"candidate{index}", jobs)
+            missed = [check for check in checks if not check["holds"]]
+            log(f"  ngspice check of candidate {index}: "
+                + ("every row holds" if not missed else
+                   "; ".join(f"{check['row']} {check['ngspice']} at {check['corner']} {check['temp']:g} C"
+                             for check in missed)))
+            if not missed:
+                chosen = candidate
+                break
+    finally:
+        if own:
+            shutil.rmtree(work, ignore_errors=True)
     if chosen is None:
         raise SizeError(f"infeasible: every candidate missed a row in ngspice, the last "
                         f"{missed[0]['row']} at {missed[0]['ngspice']}")
-    shutil.rmtree(work, ignore_errors=True)
 
     entries = predictions(search, chosen.design)
     reference = search.points[search.reference]
