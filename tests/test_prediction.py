@@ -183,13 +183,17 @@ def test_missing_variable_is_refused(tmp_path, capsys, name):
     assert_refused(*run("ac", environment(folder, **{name: None}), sizing, capsys))
 
 
+# garbled values, then points that sizing.json does not predict
 @pytest.mark.parametrize("override", [
     {"SIGNOFF_TEMP": "hot"},
     {"SIGNOFF_TEMP": "nan"},
     {"SIGNOFF_GAIN": "2.5"},
     {"SIGNOFF_GAIN": ""},
+    {"SIGNOFF_TEMP": "50"},
+    {"SIGNOFF_GAIN": "4"},
+    {"SIGNOFF_CORNER": "sf"},
 ])
-def test_garbled_variable_is_refused(tmp_path, capsys, override):
+def test_bad_or_unpredicted_point_is_refused(tmp_path, capsys, override):
     sizing = write_sizing(tmp_path, entries())
     folder = write_log(tmp_path, AC_LOG)
     assert_refused(*run("ac", environment(folder, **override), sizing, capsys))
@@ -198,17 +202,6 @@ def test_garbled_variable_is_refused(tmp_path, capsys, override):
 def test_missing_run_log_is_refused(tmp_path, capsys):
     sizing = write_sizing(tmp_path, entries())
     assert_refused(*run("ac", environment(tmp_path / "none"), sizing, capsys))
-
-
-@pytest.mark.parametrize("override", [
-    {"SIGNOFF_TEMP": "50"},
-    {"SIGNOFF_GAIN": "4"},
-    {"SIGNOFF_CORNER": "sf"},
-])
-def test_point_without_prediction_is_refused(tmp_path, capsys, override):
-    sizing = write_sizing(tmp_path, entries())
-    folder = write_log(tmp_path, AC_LOG)
-    assert_refused(*run("ac", environment(folder, **override), sizing, capsys))
 
 
 def test_two_predictions_for_one_point_are_refused(tmp_path, capsys):
