@@ -105,50 +105,47 @@ def command_signoff(args):
 # Parser
 # ------------------------------------------------------------------------------
 
+def command(commands, name, help, run, block=False):
+    """A sub-command with the options that every command takes."""
+    parsed = commands.add_parser(name, help=help)
+    if block:
+        parsed.add_argument("block", choices=BLOCKS)
+    parsed.add_argument("--kit", default="sky130")
+    parsed.set_defaults(run=run)
+    return parsed
+
+
 def parser():
     top = argparse.ArgumentParser(prog="wenrix", description="Sizes, draws and signs off a SKY130 optical TIA.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    bound = commands.add_parser("bound", help="transimpedance limit and optimum R_F from the tables")
+    bound = command(commands, "bound", "transimpedance limit and optimum R_F from the tables", command_bound)
     bound.add_argument("--cin", required=True, help="source (photodiode) capacitance C_PD, e.g. 104f")
     bound.add_argument("--bw", required=True, help="-3 dB bandwidth, e.g. 1.2G")
-    bound.add_argument("--kit", default="sky130")
     bound.add_argument("--corner", default="tt")
     bound.add_argument("--temp", default="27")
     bound.add_argument("--tables", default="build/lut")
     bound.add_argument("--gmid", default="10", help="gm/ID of both core devices, S/A")
     bound.add_argument("--cin-amp", default=None, help="amplifier input capacitance C_IN (default C_PD)")
-    bound.set_defaults(run=command_bound)
 
-    layout = commands.add_parser("layout", help="draw a block's GDS from its sizes")
-    layout.add_argument("block", choices=BLOCKS)
-    layout.add_argument("--kit", default="sky130")
+    layout = command(commands, "layout", "draw a block's GDS from its sizes", command_layout, block=True)
     layout.add_argument("--sizing", default="views/tia/sizing.json")
     layout.add_argument("--out", default="build/gds/tia_core.gds")
-    layout.set_defaults(run=command_layout)
 
-    lut = commands.add_parser("lut", help="sweep the kit's devices into tables")
+    lut = command(commands, "lut", "sweep the kit's devices into tables", command_lut)
     lut.add_argument("--corner", default="tt,ss,ff")
     lut.add_argument("--temp", default="-40,27,125")
-    lut.add_argument("--kit", default="sky130")
     lut.add_argument("--out", default="build/lut")
     lut.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once")
     # Lets "--temp -40,27" through, which argparse would take for an option.
     lut._negative_number_matcher = re.compile(r"^-\d[\d.,-]*$")
-    lut.set_defaults(run=command_lut)
 
-    size = commands.add_parser("size", help="size a block from its specification")
-    size.add_argument("block", choices=BLOCKS)
+    size = command(commands, "size", "size a block from its specification", command_size, block=True)
     size.add_argument("--spec", default="specs/tia.toml")
-    size.add_argument("--kit", default="sky130")
     size.add_argument("--out", default="views/tia/sizing.json")
     size.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once")
-    size.set_defaults(run=command_size)
 
-    signoff = commands.add_parser("signoff", help="run signoff on a block, verdict unchanged")
-    signoff.add_argument("block", choices=BLOCKS)
-    signoff.add_argument("--kit", default="sky130")
-    signoff.set_defaults(run=command_signoff)
+    command(commands, "signoff", "run signoff on a block, verdict unchanged", command_signoff, block=True)
     return top
 
 
