@@ -231,3 +231,15 @@ def test_bench_output_is_read():
 
     assert simulate.figures_of("Circuit: x\nbw_ghz = 1.5\npeaking_db = 0.25\nnote = text\n") == \
         {"bw_ghz": 1.5, "peaking_db": 0.25}
+
+
+def test_closest_candidate_in_both_orders():
+    rows = [row(False, 1.0, {"part": 0.1}), size.Row(name="p", figure="ac.peaking_db", bound=1.0, upper=True,
+                                                      margin={"add": 0.3}, corners=("tt",), temps=(27.0,),
+                                                      gains=(0,))]
+    near = size.Candidate(design=None, current=0.0, step_db=3.0, worst={"r": (None, 1.05), "p": (None, 0.5)})
+    far = size.Candidate(design=None, current=0.0, step_db=3.0, worst={"r": (None, 1.2), "p": (None, 0.9)})
+    assert near.shortfall(rows) == pytest.approx(0.05)
+    assert far.shortfall(rows) == pytest.approx(0.2)
+    assert size.closer(near, far, rows) is near
+    assert size.closer(far, near, rows) is near

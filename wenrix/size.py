@@ -399,15 +399,25 @@ class Candidate:
     failed: str = ""
 
     def shortfall(self, rows):
-        """Largest miss of a row's target, as a share of its limit."""
+        """Largest miss of a row's target, as a share of its limit, over the
+        rows judged before the first miss."""
         largest = 0.0
         for row in rows:
-            point, value = self.worst.get(row.name, (None, math.nan))
+            if row.name not in self.worst:
+                continue
+            point, value = self.worst[row.name]
             if value is None or not math.isfinite(value):
                 return math.inf
             miss = (value - row.target) if row.upper else (row.target - value)
             largest = max(largest, miss / max(abs(row.bound), 1e-12))
         return largest
+
+
+def closer(first, second, rows):
+    """The candidate with the smaller shortfall; the first on a tie."""
+    if first is None:
+        return second
+    return second if second.shortfall(rows) < first.shortfall(rows) else first
 
 
 def snap(value, step):
@@ -618,9 +628,8 @@ class Search:
                     feasible.append(candidate)
                 self.log(f"  core {nfet}n/{pfet}p L {l:g}, {current * 1e3:.3f} mA, steps {step_db:g} dB: "
                          f"{candidate.failed or 'meets every row'}")
-                if design is not None and (closest is None or
-                                           candidate.shortfall(self.spec.rows) < closest.shortfall(self.spec.rows)):
-                    closest = candidate
+                if design is not None:
+                    closest = closer(closest, candidate, self.spec.rows)
                 if design is not None and not candidate.failed:
                     break
             if len(feasible) >= self.spec.grid["candidates"]:
