@@ -113,8 +113,6 @@ class Spec:
     grid: dict
     parts: dict
     allowance: tia.Allowance
-    limits_path: Path
-    rows_path: Path
 
     @property
     def conditions(self):
@@ -266,8 +264,7 @@ def load_spec(path, kit_name="sky130", root=None):
     allowance = tia.Allowance(**{key: number(value, f"wiring.{key}", path, positive=False)
                                  for key, value in wiring.items()})
     return Spec(path=path, kit=kit_name, tables=root / data["tables"], corners=corners, rows=rows,
-                rail=rail, iref=iref, grid=grid, parts=parts, allowance=allowance,
-                limits_path=limits_path, rows_path=rows_path)
+                rail=rail, iref=iref, grid=grid, parts=parts, allowance=allowance)
 
 
 # ------------------------------------------------------------------------------
@@ -455,7 +452,6 @@ class Search:
         if self.reference not in self.points:
             raise SizeError("the rows ask for no tt 27 C point, which the gain map is set at")
         self.log = log
-        self.rows = {row.name: row for row in spec.rows}
 
     def row_of(self, figure):
         return [row for row in self.spec.rows if FIGURES[row.figure] == figure]
@@ -587,7 +583,7 @@ class Search:
         for fingers in sorted(grid["switch_fingers"]):
             worst = 0.0
             for key, bias in biases.items():
-                resistance = self.points[key].tables.resistance(tia.RESISTOR, leg.l) * leg.segments
+                resistance = tia.branch_resistance(self.points[key].tables, leg)
                 worst = max(worst, 1 / bias.switch(fingers)[0] / resistance)
             if worst <= grid["switch_share"]:
                 return fingers

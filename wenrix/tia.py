@@ -54,10 +54,6 @@ class Branch:
     cf: float = 0.0            # um, side of a square MIM across the resistor, 0 for none
     switch_fingers: int = 0    # 0 for the always-connected R_F3
 
-    @property
-    def length(self):
-        return self.l * self.segments
-
 
 @dataclass(frozen=True)
 class Design:
@@ -143,18 +139,14 @@ def reach_vsb(device, l, vgs, vds, vsb):
     return result
 
 
-def scaled(quantities, factor):
-    return {key: value * factor for key, value in quantities.items()}
-
-
-def core_devices(condition, design):
+def core_devices(condition):
     tables = condition.tables
     return tables.device(NFET), tables.device(PFET)
 
 
 def inverter_current(condition, design, vin, vout):
     """Current that the inverter sinks at its output: I_n - I_p, A."""
-    nfet, pfet = core_devices(condition, design)
+    nfet, pfet = core_devices(condition)
     vdda = condition.vdda
     n = nfet.quantities(design.l, vin, vout, 0.0)["id"] * design.wn / nfet.w
     p = pfet.quantities(design.l, vdda - vin, vdda - vout, 0.0)["id"] * design.wp / pfet.w
@@ -184,7 +176,7 @@ class Bias:
     def __init__(self, condition, design):
         self.condition = condition
         self.volts = trip_point(condition, design)
-        nfet, pfet = core_devices(condition, design)
+        nfet, pfet = core_devices(condition)
         swing = condition.vdda - self.volts
         try:
             self.n = nfet.point(design.l, self.volts, self.volts, 0.0, design.wn)
@@ -306,6 +298,11 @@ class Network:
         into_b = transfer[:, self.node(b)] if b is not None else 0.0
         into_a = transfer[:, self.node(a)] if a is not None else 0.0
         return into_b - into_a
+
+
+def branch_resistance(tables, branch):
+    """DC resistance of a branch's resistor segments in series, ohm."""
+    return tables.resistance(RESISTOR, branch.l) * branch.segments
 
 
 def thermal(condition, conductance):
@@ -497,11 +494,11 @@ def personick_noise(condition, design, code, allowance=Allowance(), bias=None):
 def feedback_resistance(condition, design, code, bias):
     """DC resistance of the feedback network at a gain code, switches included."""
     tables = condition.tables
-    conductance = 1 / (tables.resistance(RESISTOR, design.rf3.l) * design.rf3.segments)
+    conductance = 1 / branch_resistance(tables, design.rf3)
     for index, leg in enumerate(design.legs, 1):
         if index <= LEGS_ON[code]:
             switch = bias.switch(leg.switch_fingers)[0]
-            conductance += 1 / (tables.resistance(RESISTOR, leg.l) * leg.segments + 1 / switch)
+            conductance += 1 / (branch_resistance(tables, leg) + 1 / switch)
     return 1 / conductance
 
 
@@ -514,12 +511,12 @@ def static_residual(condition, design, code, current, state):
     tables = condition.tables
     vin, vout = state[0], state[1]
     legs = state[2:]
-    rf3 = tables.resistance(RESISTOR, design.rf3.l) * design.rf3.segments
+    rf3 = branch_resistance(tables, design.rf3)
     into_out = (vin - vout) / rf3
     residual_in = current - into_out
     residual_legs = []
     for leg, vleg in zip(design.legs[:LEGS_ON[code]], legs):
-        resistance = tables.resistance(RESISTOR, leg.l) * leg.segments
+        resistance = branch_resistance(tables, leg)
         through = (vin - vleg) / resistance
         switch = switch_current(condition, leg.switch_fingers, vleg, vout)
         residual_in -= through
