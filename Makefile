@@ -6,6 +6,9 @@ PYTHON   ?= python3
 SPEC     := specs/tia.toml
 SIZING   := views/tia/sizing.json
 RESIZED  := build/views/sizing.json
+BGR_SPEC := specs/bgr.toml
+BGR      := views/bgr/sizing.json
+BGR_RE   := build/views/bgr/sizing.json
 GDS      := build/gds/tia_core.gds
 LUT      := build/lut
 LUT_DONE := $(LUT)/done.stamp
@@ -56,12 +59,15 @@ bound: $(INSTALL)
 # ------------------------------------------------------------------------------
 
 # size writes the committed sizes; resize writes them again into build/ for
-# the rebuilt check.
+# the rebuilt check. The bandgap's schematic and IREF stand-in are written
+# beside its sizing.json.
 size: $(INSTALL) $(LUT_DONE)
 	$(PYTHON) -m wenrix.cli size tia --spec $(SPEC) --out $(SIZING)
+	$(PYTHON) -m wenrix.cli size bandgap --spec $(BGR_SPEC) --out $(BGR)
 
 resize: $(INSTALL) $(LUT_DONE)
 	$(PYTHON) -m wenrix.cli size tia --spec $(SPEC) --out $(RESIZED)
+	$(PYTHON) -m wenrix.cli size bandgap --spec $(BGR_SPEC) --out $(BGR_RE)
 
 # ------------------------------------------------------------------------------
 # Views from sizing.json
@@ -84,13 +90,14 @@ $(GDS): $(SIZING) $(wildcard wenrix/layout/*.py) | $(INSTALL)
 
 signoff: $(INSTALL) resize layout schematic
 	$(PYTHON) -m wenrix.cli signoff tia
+	$(PYTHON) -m wenrix.cli signoff bgr
 
 # Every step runs even after one fails, so CI prints the pending list and the
 # tests either way; the target fails if any step failed. A pytest run that
 # collects no test fails too.
 check: $(INSTALL)
 	@failed=""; \
-	for step in lut bound size layout signoff pytest; do \
+	for step in lut bound size layout signoff signoff_bgr pytest; do \
 	    start=$$(date +%s); \
 	    case $$step in \
 	        lut)     $(MAKE) --no-print-directory lut ;; \
@@ -98,10 +105,11 @@ check: $(INSTALL)
 	        size)    $(MAKE) --no-print-directory resize ;; \
 	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
 	        signoff) signoff run signoff/tia.toml ;; \
+	        signoff_bgr) signoff run signoff/bgr.toml ;; \
 	        pytest)  $(PYTHON) -m pytest -q tests ;; \
 	    esac || failed="$$failed $$step"; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \
-	    if [ $$step = signoff ]; then echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; fi; \
+	    if [ $$step = signoff_bgr ]; then echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 

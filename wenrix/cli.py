@@ -11,6 +11,11 @@ from pathlib import Path
 
 BLOCKS = ("tia",)
 
+SIGNED = ("tia", "bgr")
+
+DEFAULT_SPEC   = {"tia": "specs/tia.toml", "bandgap": "specs/bgr.toml"}
+DEFAULT_SIZING = {"tia": "views/tia/sizing.json", "bandgap": "views/bgr/sizing.json"}
+
 
 class UsageError(Exception):
     pass
@@ -80,18 +85,23 @@ def command_lut(args):
 
 
 def command_size(args):
-    from wenrix import size
+    from wenrix import bandgap, size
+
+    # the block picks its sizer and its default files
+    sizer = {"tia": size, "bandgap": bandgap}[args.block]
+    spec_path = Path(args.spec or DEFAULT_SPEC[args.block])
+    out = Path(args.out or DEFAULT_SIZING[args.block])
 
     start = time.monotonic()
-    spec = size.load_spec(Path(args.spec), args.kit)
+    spec = sizer.load_spec(spec_path, args.kit)
     try:
-        sizing = size.size(spec, jobs=args.jobs)
+        sizing = sizer.size(spec, jobs=args.jobs)
     except size.SizeError as error:
         print(f"wenrix size {args.block}: {error}", file=sys.stderr)
         return 1
-    size.report(sizing, print)
-    size.write(sizing, Path(args.out))
-    print(f"wrote {args.out}")
+    sizer.report(sizing, print)
+    sizer.write(sizing, out)
+    print(f"wrote {out}")
     print(f"wenrix size {args.block}: wall time {time.monotonic() - start:.0f} s")
     return 0
 
@@ -140,12 +150,14 @@ def parser():
     # Lets "--temp -40,27" through, which argparse would take for an option.
     lut._negative_number_matcher = re.compile(r"^-\d[\d.,-]*$")
 
-    size = command(commands, "size", "size a block from its specification", command_size, block=True)
-    size.add_argument("--spec", default="specs/tia.toml")
-    size.add_argument("--out", default="views/tia/sizing.json")
+    size = command(commands, "size", "size a block from its specification", command_size)
+    size.add_argument("block", choices=sorted(DEFAULT_SPEC))
+    size.add_argument("--spec", default=None, help="default specs/BLOCK.toml")
+    size.add_argument("--out", default=None, help="default views/BLOCK/sizing.json; the schematic goes beside it")
     size.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once")
 
-    command(commands, "signoff", "run signoff on a block, verdict unchanged", command_signoff, block=True)
+    signoff = command(commands, "signoff", "run signoff on a block, verdict unchanged", command_signoff)
+    signoff.add_argument("block", choices=SIGNED)
     return top
 
 

@@ -165,6 +165,18 @@ class Sky130:
     # Model bins
     # --------------------------------------------------------------------------
 
+    def pelgrom(self, name):
+        """Threshold mismatch of one device in V um, sigma of a unit area,
+        from the kit's mismatch switches and its mismatch factor."""
+        text = (self.root / "continuous" / "models_global.spice").read_text()
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise KitError(f"the kit gives no threshold mismatch for {name}")
+        factor = re.search(r"^\.param\s+mismatch_factor\s*=\s*([-+0-9.eE]+)", self.library.read_text(), re.M)
+        if not factor:
+            raise KitError(f"{self.library} sets no mismatch_factor")
+        return float(match.group(1)) * float(factor.group(1))
+
     @cached_property
     def bins(self):
         """Device name -> [(lmin, lmax, wmin, wmax)] in um, from the models."""

@@ -276,20 +276,25 @@ def rail(spec, corner, temp):
     return spec.rail["vdda"], "fixed"
 
 
-def iref_law(spec, tables, reference):
-    """IREF of the law at one corner and temperature, uA. R1 keeps the
-    geometry that gives tt27_ua at tt 27 C and takes this corner's sheet."""
-    resistor = spec.iref["resistor"]
-    ratio = spec.iref["ratio"]
-    log8 = math.log(8)
+def law_length(iref, reference):
+    """Body length (um) of the law's R1 at the tables' width: the one that
+    gives tt27_ua at tt 27 C."""
+    resistor = iref["resistor"]
     base = reference.resistor(resistor)
-    r1 = ratio * THERMAL * log8 / (spec.iref["tt27_ua"] * 1e-6)
+    r1 = iref["ratio"] * THERMAL * math.log(8) / (iref["tt27_ua"] * 1e-6)
     squares = (r1 - base["end"]) / base["sheet"]
     if not squares > 0:
         raise SizeError(f"iref: R1 of {r1:.0f} ohm is shorter than the heads of {resistor}")
-    fit = tables.resistor(resistor)
+    return squares * base["w"]
+
+
+def iref_law(spec, tables, reference):
+    """IREF of the law at one corner and temperature, uA. R1 keeps the
+    geometry that gives tt27_ua at tt 27 C and takes this corner's sheet."""
+    length = law_length(spec.iref, reference)
+    fit = tables.resistor(spec.iref["resistor"])
     thermal = THERMAL * (tables.temp + 273.15) / 300.15
-    return 1e6 * ratio * thermal * log8 / (fit["sheet"] * squares + fit["end"])
+    return 1e6 * spec.iref["ratio"] * thermal * math.log(8) / (fit["sheet"] * length / fit["w"] + fit["end"])
 
 
 def conditions(spec):

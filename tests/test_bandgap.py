@@ -1,0 +1,256 @@
+# ==============================================================================
+# tests/test_bandgap.py        bandgap sizing against hand calculations
+# ==============================================================================
+
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from wenrix import bandgap, cli, simulate
+from wenrix.size import SizeError, law_length
+from wenrix.tables import open_tables
+
+ROOT   = Path(__file__).resolve().parents[1]
+SPEC   = ROOT / "specs/bgr.toml"
+SIZING = ROOT / "views/bgr/sizing.json"
+TABLES = ROOT / "build/lut"
+
+BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
+
+
+def spec_text(**changes):
+    """The committed spec with some lines replaced, paths made absolute."""
+    text = SPEC.read_text()
+    for key in ("law", "limits", "rows", "tables"):
+        text = re.sub(rf'^{key}\s*=\s*"([^"]+)"', lambda match: f'{key} = "{ROOT / match.group(1)}"',
+                      text, count=1, flags=re.M)
+    for old, new in changes.items():
+        pattern = re.compile(rf"^{re.escape(old)}\s*=.*$", re.M)
+        assert pattern.search(text), old
+        text = pattern.sub(new, text, count=1)
+    return text
+
+
+def write_spec(tmp_path, text):
+    path = tmp_path / "bgr.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return bandgap.load_spec(SPEC, root=ROOT)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return json.loads(SIZING.read_text())
+
+
+def thermal(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+# ------------------------------------------------------------------------------
+# Core against hand calculations
+# ------------------------------------------------------------------------------
+
+def test_r1_is_the_law_resistor_times_units(spec, sizing):
+    # R1 of the law: M U_T ln 8 / IREF at tt 27 C, in series units
+    typical = open_tables(TABLES, "sky130", "tt", 27.0)
+    fit = typical.resistor("res_xhigh_po")
+    units = sizing["devices"]["r1"]["units"]
+    hand = spec.iref["ratio"] * thermal(27) * math.log(8) / (spec.iref["tt27_ua"] * 1e-6)
+    drawn = fit["sheet"] * sizing["devices"]["r1"]["l"] / fit["w"] + fit["end"]
+    assert drawn == pytest.approx(hand, rel=2e-3)
+
+    # the branch current is U_T ln 8 / R1 within the PNPs' departure from it
+    ideal = thermal(27) * math.log(8) / (units * hand)
+    assert sizing["branch_ua_tt27"] * 1e-6 == pytest.approx(ideal, rel=0.03)
+
+
+def test_r2_over_r1_cancels_the_vbe_slope(spec, sizing):
+    # first order: (R2/R1) (k/q) ln 8 equals -dV_BE/dT, V_BE at the PTAT
+    # current of each end of the box
+    units = sizing["devices"]["r1"]["units"]
+    current = sizing["branch_ua_tt27"] * 1e-6
+    ends = {}
+    for temp in (-40.0, 125.0):
+        tables = open_tables(TABLES, "sky130", "tt", temp)
+        ends[temp] = tables.vbe(current * (temp + 273.15) / 300.15, 1)
+    slope = (ends[125.0] - ends[-40.0]) / 165.0
+    hand = -slope / (BOLTZMANN / CHARGE * math.log(8))
+    assert sizing["r2_over_r1"] == pytest.approx(hand, rel=0.04)
+    assert units >= 1
+
+
+def test_box_tempco_of_a_known_parabola():
+    # V = 1.2 + a (T - 40)^2: the box spans the vertex at 40 C and the far end at 125 C
+    a = 2e-7
+    temps = [-40.0, 27.0, 125.0]
+    values = [1.2 + a * (temp - 40.0) ** 2 for temp in temps]
+    span = a * 85.0 ** 2
+    hand = span / (1.2 + a * 13.0 ** 2) / 165.0 * 1e6
+    assert bandgap.box_tempco(temps, values) == pytest.approx(hand, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Row judgement
+# ------------------------------------------------------------------------------
+
+def entries(vrefs):
+    return [{"corner": "tt", "temp": temp, "vref_v": value, "iref_err_pct": 0.0, "idd_ma": 0.05}
+            for temp, value in zip((-40.0, 27.0, 125.0), vrefs)]
+
+
+@pytest.mark.parametrize("vrefs, worst", [((1.20, 1.22, 1.29), 1.29), ((1.29, 1.22, 1.155), 1.155)])
+def test_worst_vref_in_both_orders(spec, vrefs, worst):
+    verdicts = {name: (value, holds) for name, value, holds in bandgap.judge(spec, entries(vrefs))}
+    assert verdicts["vref"][0] == worst
+    verdicts = {name: (value, holds) for name, value, holds in bandgap.judge(spec, entries(vrefs[::-1]))}
+    assert verdicts["vref"][0] == worst
+
+
+def test_vref_just_past_its_margin(spec):
+    window = spec.limits["vref"]
+    margin = spec.margins["vref"]
+    inside = window.high - margin - 1e-4
+    outside = window.high - margin + 1e-4
+    held = {name: holds for name, _, holds in bandgap.judge(spec, entries((1.2, 1.2, inside)))}
+    missed = {name: holds for name, _, holds in bandgap.judge(spec, entries((1.2, 1.2, outside)))}
+    assert held["vref"] and not missed["vref"]
+
+
+def test_idd_just_past_its_margin(spec):
+    target = spec.limits["idd"].high * (1 - spec.margins["idd"])
+    for value, holds in ((target - 1e-5, True), (target + 1e-5, False)):
+        rows = [dict(entry, idd_ma=value) for entry in entries((1.2, 1.2, 1.2))]
+        verdict = {name: ok for name, _, ok in bandgap.judge(spec, rows)}
+        assert verdict["idd"] is holds
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_phase_margin_in_both_orders(order):
+    checks = [{"corner": "tt", "temp": 27.0, "pm_deg": 70.0, "fc_mhz": 1.0},
+              {"corner": "ff", "temp": 125.0, "pm_deg": 61.0, "fc_mhz": 1.0},
+              {"corner": "ss", "temp": -40.0, "pm_deg": None, "fc_mhz": None}][::order]
+    assert bandgap.least_margin(checks)["corner"] == "ss"
+    assert bandgap.least_margin([check for check in checks if check["pm_deg"]])["corner"] == "ff"
+
+
+# ------------------------------------------------------------------------------
+# Predictions against the benches
+# ------------------------------------------------------------------------------
+
+def bench(spec, name, corner, temp, netlist):
+    """A bench deck as the sign-off writes it, with its simulator options."""
+    params = spec.corners[corner]["params"]
+    cells = netlist + f"\n.options {spec.options}\n"
+    text = simulate.deck("sky130", corner, temp, spec.corners[corner]["vdd"], params, cells,
+                         ROOT / f"benches/{name}.sp")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def test_predicted_vref_against_the_op_bench(tmp_path, spec, sizing):
+    netlist = (ROOT / "views/bgr/bgr.spice").read_text()
+    predicted = {(entry["corner"], entry["temp"]): entry for entry in sizing["predictions"]}
+    for temp in (-40.0, 27.0, 125.0):
+        text = bench(spec, "bgr_op", "tt", temp, netlist)
+        figures = simulate.run(text, tmp_path / f"op_{temp:g}")
+        entry = predicted[("tt", temp)]
+        assert figures["vref_v"] == pytest.approx(entry["vref_v"], abs=5e-3)
+        assert figures["iref_ua"] == pytest.approx(entry["iref_ua"], rel=0.01)
+
+
+def test_predicted_tempco_against_the_temp_bench(tmp_path, spec, sizing):
+    netlist = (ROOT / "views/bgr/bgr.spice").read_text()
+    figures = simulate.run(bench(spec, "temp", "tt", 27.0, netlist), tmp_path / "temp")
+    predicted = sizing["tempco_ppm"]["tt"]
+    # a factor of two either way is caught
+    assert 0.5 < predicted / figures["tc_ppm"] < 2.0
+
+
+# ------------------------------------------------------------------------------
+# Rendering
+# ------------------------------------------------------------------------------
+
+def test_rendered_views_equal_the_committed_ones(sizing):
+    schematic, law = bandgap.render(sizing)
+    assert schematic == (ROOT / "views/bgr/bgr.spice").read_text()
+    assert law == (ROOT / "views/bgr/iref_law.spice").read_text()
+
+
+def test_schematic_holds_no_ideal_element(sizing):
+    schematic, _ = bandgap.render(sizing)
+    statement = ""
+    for line in schematic.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if not line.startswith("+"):
+            statement = line
+        if statement.startswith("."):
+            continue
+        assert line[0].lower() == "x", line
+
+
+def test_iref_law_stand_in_names_the_law(sizing):
+    _, law = bandgap.render(sizing)
+    assert f"l={sizing['law']['l']}" in law
+    assert re.search(rf"^fo\s+VSS\s+OUT\s+vr\s+{sizing['law']['ratio']}\s*$", law, re.M)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes, message", [
+    ({"units": "units = []"}, "branch.units"),
+    ({"gm_id": "gm_id = -3"}, "mirror.gm_id"),
+    ({"sides": "sides = [0.0]"}, "miller.sides"),
+    ({"law": 'law = "/nonexistent/tia.toml"'}, "IREF law not found"),
+])
+def test_bad_spec_is_refused(tmp_path, changes, message):
+    with pytest.raises(SizeError, match=re.escape(message)):
+        bandgap.load_spec(write_spec(tmp_path, spec_text(**changes)), root=ROOT)
+
+
+def test_garbled_spec_is_refused(tmp_path):
+    path = write_spec(tmp_path, spec_text() + "\n[mirror\n")
+    with pytest.raises(SizeError, match="not valid TOML"):
+        bandgap.load_spec(path, root=ROOT)
+
+
+def test_missing_spec_is_refused(tmp_path):
+    with pytest.raises(SizeError, match="not found"):
+        bandgap.load_spec(tmp_path / "none.toml", root=ROOT)
+
+
+def test_weak_start_up_sink_is_refused(tmp_path):
+    spec = bandgap.load_spec(write_spec(tmp_path, spec_text(sink="sink   = 0.01")), root=ROOT)
+    with pytest.raises(SizeError, match="start-up"):
+        bandgap.size(spec, jobs=1, work=tmp_path / "work", log=lambda text: None)
+
+
+def test_infeasible_spec_names_the_row_and_writes_nothing(tmp_path, capsys):
+    path = write_spec(tmp_path, spec_text(idd="idd  = 0.9"))
+    out = tmp_path / "out" / "sizing.json"
+    status = cli.main(["size", "bandgap", "--spec", str(path), "--out", str(out)])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "infeasible" in error and "idd" in error
+    assert not out.parent.exists() or not any(out.parent.iterdir())
+
+
+@pytest.mark.parametrize("arguments, status", [
+    (["--kit", "nokit"], 2),
+    (["--spec", "/nonexistent/bgr.toml"], 2),
+])
+def test_command_errors_write_nothing(tmp_path, capsys, arguments, status):
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "bandgap", "--out", str(out), *arguments]) == status
+    assert capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
