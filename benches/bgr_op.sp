@@ -27,17 +27,17 @@ let vref_v  = v(VREF)
 let iref_ua = i(VIR) * 1e6
 let law_ua  = i(VLAW) * 1e6
 let idd_ma  = -i(VDD) * 1e3
-echo vref_v = $&vref_v
-echo iref_ua = $&iref_ua
-echo law_ua = $&law_ua
-echo idd_ma = $&idd_ma
-
 if law_ua le 0
   echo error: the IREF law gives $&law_ua uA
   quit 1
 end
 let iref_err_pct = 100 * (iref_ua / law_ua - 1)
+
+echo vref_v = $&vref_v
+echo iref_ua = $&iref_ua
+echo law_ua = $&law_ua
 echo iref_err_pct = $&iref_err_pct
+echo idd_ma = $&idd_ma
 .endc
 
 .end

@@ -1,9 +1,9 @@
 BGR supply rejection at f_psrr
 * ==============================================================================
-* benches/psrr.sp        rejection of a VDD ripple, seen on VREF
+* benches/psrr.sp        rejection of a VDD ripple at VREF
 * ==============================================================================
 
-* supplies, ripple of 1 V on VDD
+* supplies, 1 V of ripple on VDD
 VDD   VDD   0  dc {vdd} ac 1
 VSS   VSS   0  0
 
@@ -17,12 +17,13 @@ xdut VDD VSS VREF IREF bgr
 .csparam fpsrr = {f_psrr}
 
 .control
-let low  = fpsrr / 10
-let high = fpsrr * 10
-ac dec 20 $&low $&high
+ac lin 1 $&fpsrr $&fpsrr
 
-let rejection = -db(v(VREF))
-meas ac psrr_db find rejection at=$&fpsrr
+let ripple  = abs(v(VREF))
+let psrr_db = -db(ripple)
+if ripple gt 0
+  echo psrr_db = $&psrr_db
+end
 .endc
 
 .end
