@@ -100,7 +100,10 @@ The findings R1 to R13 are listed below.
      - high
      - A pnp_05v5 sweep in the tables.
      - The tables hold V_BE of pnp_05v5 against emitter current at every corner and temperature, and
-       tests/test_tables.py checks its sense and units against the kit. `wenrix size bandgap` is not built.
+       tests/test_tables.py checks its sense and units against the kit. `wenrix size bandgap` reads them
+       for the branch current and R2/R1, tests/test_bandgap.py checks both against a hand calculation from
+       the tables that `wenrix lut` writes, and the bgr benches run on the sized schematic in CI
+       (doc/bgr.md).
    * - R11
      - A single-stage error amplifier leaves the saturated rail sagging, and THD rises from 4.2 to 11 %.
      - high
@@ -146,7 +149,11 @@ They are listed below with what the design now does about each.
        start-up figure is measured against the bench's own final value.
      - startup.sp fails unless the final VREF equals the DC solution's, and a gating supply-ramp bench with
        bgr driving tia checks the final IREF and VDDA at every corner and temperature.
-     - Not built. The bandgap does not exist yet, and the rule stands in the pending row of bgr_startup.
+     - Half built. benches/startup.sp prints state_err_pct, the larger of the final VREF's and IREF's
+       departure from the DC solution, and prints no settling time above 0.5 %; the own row start holds it
+       to 0.5 % at every corner and temperature. tests/test_bgr_benches.py runs the bench on a stand-in
+       that settles at 0.6 V against a DC solution of 1.2 V and finds no settling time. The ramp with bgr
+       driving tia comes with the regulated rail and stands in the pending row bgr_startup.
    * - S3
      - Only code 3 has a limit, so legs that leave codes 1 and 2 within 0.3 dB of code 3 pass every row.
      - The project's own row gain_step in signoff/tia.toml: midband Z_T rises by at least 2 dB from each
@@ -180,9 +187,11 @@ listed below in the form of section 2.
      - The blocks meet at a written interface. The TIA benches take IREF from a stand-in that follows
        M U_T ln 8 / R1(corner, T) on a kit res_xhigh_po, and charge a 0.1 mA bandgap budget to VDD. The
        bandgap's own rows hold it within ±10 % of that law and within the budget.
-     - Not built. The TIA benches still feed VDDA from an ideal 1.75 V source and have no IREF pin. The
-       stand-in comes with the issue of the regulated rail and the whole tia block, and the bgr rows iref
-       and idd with signoff/bgr.toml in the bandgap sizing issue. tia:spec:idd* stays pending until then.
+     - Half built. signoff/bgr.toml holds the rows iref (±10 % of the law, measured beside the law's
+       stand-in views/bgr/iref_law.spice) and idd (0.1 mA with IREF) on the bgr schematic at every corner
+       and temperature; the worst are 3.36 % and 0.081 mA at ff 125 °C (doc/bgr.md, section 5). The TIA
+       benches still feed VDDA from an ideal 1.75 V source and have no IREF pin, and take the stand-in
+       with the regulated rail. tia:spec:idd* stays pending until then.
    * - R15
      - The bandgap's locked limits hold stretch rows only, so a bandgap sign-off built on them alone ends
        in an error for want of a measured binding row.
@@ -190,16 +199,19 @@ listed below in the form of section 2.
      - signoff/bgr.toml adds the project's own binding rows: the VREF window, the IREF law, the supply
        budget, the final state after start-up and the supply ramp with tia. Each is listed in pending by
        name as bgr:spec:ROW, and its schematic item gates.
-     - Not built. signoff/bgr.toml comes with the bandgap sizing issue, and CI will then run its sign-off.
-       Until then the bandgap appears only in the pending rows wenrix:stretch:bgr_*.
+     - signoff/bgr.toml includes the locked limits and adds the binding rows vref, iref, idd, start and pm,
+       each listed in pending as bgr:spec:ROW while its ROW/schematic item gates. `make check` runs
+       `signoff run signoff/bgr.toml` after the TIA's, and it ends SIGNOFF OPEN with every schematic item
+       passing. The ramp with tia is not built yet (S2).
    * - B1
      - The bandgap is left undrawn in the first release, so its rows stay pending, and a release admits
        pending rows only where they are shown out of reach. No release could ever be cut.
      - high
      - No release is cut before the bandgap is drawn and the next release's items are built. The TIA is
        signed off alone with `--release` as soon as its own rows allow.
-     - The pending list, which CI prints after the sign-off step. It holds tia:spec:idd* and
-       wenrix:stretch:bgr_* today, and no release is cut while it holds a row.
+     - The pending list, which CI prints after the sign-off steps. It holds tia:spec:idd*, the bgr:spec
+       rows of the undrawn bandgap and its unmet stretch rows today, and no release is cut while it holds a
+       row.
    * - B2
      - With 0.5 mA per inverter at tt 27 °C and IREF from the law, schematic runs of the built core left a
        headroom VDD − V_Y of 161 mV at tt 27 °C and 164 mV at ss 125 °C, down to 40 mV at ss 27 °C, and
@@ -221,8 +233,9 @@ listed below in the form of section 2.
      - Overshoot is measured from the final VDDA and held to 50 mV. The ramp bench prints the peak VDDA
        over its final value and the peak supply current, and the pass gate is held off until the bias is
        valid.
-     - Not built. The supply-ramp bench comes with signoff/bgr.toml in the bandgap sizing issue, and the
-       held-off pass gate with the regulated rail. The ramp with tia stands in the pending row
+     - Not built. signoff/bgr.toml and the bandgap's own start-up bench exist, and the bench prints the
+       peak supply current of the ramp (0.46 mA at ss −40 °C, from the start-up kick). The ramp with tia
+       and the held-off pass gate come with the regulated rail, and stand in the pending row
        bgr_startup.
    * - B4
      - On the schematic at ss −40 °C, code 0, with 400 µA p-p at 100 MHz, THD rises from 1.26 % at a

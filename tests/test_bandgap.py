@@ -254,3 +254,39 @@ def test_command_errors_write_nothing(tmp_path, capsys, arguments, status):
     assert cli.main(["size", "bandgap", "--out", str(out), *arguments]) == status
     assert capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+# ------------------------------------------------------------------------------
+# Offset budget
+# ------------------------------------------------------------------------------
+
+def test_pair_offset_by_hand(spec, sizing):
+    # sqrt(2) A_VT / sqrt(W L) of the kit's lvt threshold mismatch
+    typical = open_tables(TABLES, "sky130", "tt", 27.0)
+    devices = sizing["devices"]
+    sizes = {"mirror": devices["mirror"]["m"], "tail": devices["tail"]["m"], "pair": devices["pair"]["m"],
+             "load": devices["load"]["m"]}
+    parts = bandgap.offset_parts(spec, typical, sizes, sizing["branch_ua_tt27"] * 1e-6)
+    area = devices["pair"]["w"] * devices["pair"]["l"] * devices["pair"]["m"]
+    hand = math.sqrt(2) * 0.01089 / math.sqrt(area)
+    assert parts["pair"] == pytest.approx(hand, rel=1e-3)
+    assert math.sqrt(sum(value ** 2 for value in parts.values())) <= spec.amp["offset_mv"] * 1e-3
+
+
+def test_offset_budget_just_past_the_sizes(spec, sizing):
+    # a budget a hair under what the committed sizes give makes the pair or a load grow
+    typical = open_tables(TABLES, "sky130", "tt", 27.0)
+    current = sizing["branch_ua_tt27"] * 1e-6
+    units = sizing["devices"]["r1"]["units"]
+    total = math.sqrt(sum(value ** 2 for value in sizing["offset_sigma_mv"].values()))
+    tight = bandgap.Spec(**{**spec.__dict__, "amp": dict(spec.amp, offset_mv=total * 0.999)})
+    loose = bandgap.Spec(**{**spec.__dict__, "amp": dict(spec.amp, offset_mv=total * 1.001)})
+    kept = bandgap.device_sizes(loose, typical, current, units)
+    grown = bandgap.device_sizes(tight, typical, current, units)
+    assert (kept["pair"], kept["load"]) == (sizing["devices"]["pair"]["m"], sizing["devices"]["load"]["m"])
+    assert grown["pair"] + grown["load"] > kept["pair"] + kept["load"]
+
+
+def test_unknown_device_has_no_mismatch():
+    with pytest.raises(bandgap.kits.KitError, match="no threshold mismatch"):
+        bandgap.kits.kit("sky130").pelgrom("nfet_99")
