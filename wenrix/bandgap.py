@@ -2,7 +2,6 @@
 # wenrix/bandgap.py        bandgap sizing from its specification
 # ==============================================================================
 
-import json
 import math
 import os
 import shutil
@@ -18,7 +17,8 @@ from scipy.optimize import brentq
 from wenrix import kits, simulate
 from wenrix.layout.mos import STRIP
 from wenrix.netlist import TEMPLATES, write_atomic
-from wenrix.size import THERMAL, SizeError, law_length, number, numbers, read_toml
+from wenrix.size import THERMAL, SizeError, dumps, law_length, number, numbers, read_corners, read_toml
+from wenrix.size import section as read_section
 from wenrix.tables import KELVIN, TableError, open_tables
 
 GENERATOR = "wenrix size bandgap (wenrix/bandgap.py)"
@@ -90,16 +90,7 @@ class Spec:
 
 
 def section(data, key, path):
-    if not isinstance(data.get(key), dict):
-        raise SizeError(f"{path}: [{key}] is missing")
-    value = data[key]
-    unknown = set(value) - SPEC_KEYS[key]
-    missing = SPEC_KEYS[key] - set(value)
-    if unknown:
-        raise SizeError(f"{path}: [{key}] has unknown keys {', '.join(sorted(unknown))}")
-    if missing:
-        raise SizeError(f"{path}: [{key}] lacks {', '.join(sorted(missing))}")
-    return value
+    return read_section(data, key, path, SPEC_KEYS)
 
 
 def load_spec(path, kit_name="sky130", root=None):
@@ -127,26 +118,7 @@ def load_spec(path, kit_name="sky130", root=None):
     # corners
     limits_path = root / data["limits"]
     limits = read_toml(limits_path, "limits file")
-    if limits.get("kit") != kit_name:
-        raise SizeError(f"{limits_path}: kit is {limits.get('kit')!r}, but the sizing runs on {kit_name}")
-    known = kits.kit(kit_name)
-    corners = {}
-    for entry in limits.get("corner", []):
-        name = entry.get("name")
-        try:
-            kit_corner = known.corner(name)
-        except kits.KitError as error:
-            raise SizeError(f"{limits_path}: {error}") from None
-        if (entry.get("process"), entry.get("res", "nom"), entry.get("cap", "nom")) != \
-                (kit_corner.process, kit_corner.res, kit_corner.cap):
-            raise SizeError(f"{limits_path}: corner {name} differs from the tables' corner of that name")
-        params = entry.get("params", {})
-        for key in ("f_psrr", "t_start"):
-            number(params.get(key), f"corner {name} params.{key}", limits_path)
-        corners[name] = {"vdd": number(entry.get("vdd"), f"corner {name} vdd", limits_path),
-                         "params": dict(params)}
-    if not corners:
-        raise SizeError(f"{limits_path}: no [[corner]]")
+    corners = read_corners(limits, limits_path, kit_name, ("f_psrr", "t_start"))
 
     # own rows
     rows_path = root / data["rows"]
@@ -763,24 +735,6 @@ def size(spec, jobs=None, work=None, log=print):
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-
-def dumps(sizing):
-    """JSON with one line for each prediction and check entry."""
-    lines = ["{"]
-    items = list(sizing.items())
-    for position, (key, value) in enumerate(items):
-        comma = "," if position < len(items) - 1 else ""
-        if key in ("predictions", "check") and isinstance(value, list):
-            entries = [f"  {json.dumps(entry)}" for entry in value]
-            lines.append(f" {json.dumps(key)}: [")
-            lines += [entry + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
-            lines.append(f" ]{comma}")
-        else:
-            text = json.dumps(value, indent=1).replace("\n", "\n ")
-            lines.append(f" {json.dumps(key)}: {text}{comma}")
-    lines.append("}")
-    return "\n".join(lines) + "\n"
-
 
 def write(sizing, path):
     """sizing.json, bgr.spice and iref_law.spice, each written whole."""

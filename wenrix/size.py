@@ -49,6 +49,9 @@ SPEC_KEYS = {
                 "r_gate"},
 }
 
+# bench parameters that every corner of the TIA's limits must give
+TIA_PARAMS = ("cpd_pad", "cpd_j", "rpd_s", "cload", "ipp_thd", "f_thd", "f_mid", "f_noise", "f_noise0")
+
 # R_F3 and leg lengths are searched within these bounds, um
 LENGTH_RANGE = (0.5, 200.0)
 
@@ -134,12 +137,15 @@ def read_toml(path, label):
         raise SizeError(f"{path}: {label} is not valid TOML ({error})") from None
 
 
-def section(data, key, path):
+def section(data, key, path, keys=None):
+    """A table of the spec with exactly the keys that keys (default the
+    TIA's SPEC_KEYS) names for it."""
+    keys = SPEC_KEYS if keys is None else keys
     if key not in data or not isinstance(data[key], dict):
         raise SizeError(f"{path}: [{key}] is missing")
     value = data[key]
-    unknown = set(value) - SPEC_KEYS.get(key, set(value))
-    missing = SPEC_KEYS.get(key, set()) - set(value)
+    unknown = set(value) - keys.get(key, set(value))
+    missing = keys.get(key, set()) - set(value)
     if unknown:
         raise SizeError(f"{path}: [{key}] has unknown keys {', '.join(sorted(unknown))}")
     if missing:
@@ -166,6 +172,32 @@ def numbers(value, label, path, whole=False, zero=False):
     return result
 
 
+def read_corners(limits, limits_path, kit_name, keys):
+    """Corners of a limits file, each checked against the tables' corner of
+    its name and its bench parameters named in keys."""
+    if limits.get("kit") != kit_name:
+        raise SizeError(f"{limits_path}: kit is {limits.get('kit')!r}, but the sizing runs on {kit_name}")
+    known = kits.kit(kit_name)
+    corners = {}
+    for entry in limits.get("corner", []):
+        name = entry.get("name")
+        try:
+            kit_corner = known.corner(name)
+        except kits.KitError as error:
+            raise SizeError(f"{limits_path}: {error}") from None
+        if (entry.get("process"), entry.get("res", "nom"), entry.get("cap", "nom")) != \
+                (kit_corner.process, kit_corner.res, kit_corner.cap):
+            raise SizeError(f"{limits_path}: corner {name} differs from the tables' corner of that name")
+        params = entry.get("params", {})
+        for key in keys:
+            number(params.get(key), f"corner {name} params.{key}", limits_path)
+        corners[name] = {"vdd": number(entry.get("vdd"), f"corner {name} vdd", limits_path),
+                         "temp": float(entry.get("temp")), "params": dict(params)}
+    if not corners:
+        raise SizeError(f"{limits_path}: no [[corner]]")
+    return corners
+
+
 def load_spec(path, kit_name="sky130", root=None):
     """The sizing input with the limits and rows that it names."""
     path = Path(path)
@@ -183,29 +215,7 @@ def load_spec(path, kit_name="sky130", root=None):
     limits = read_toml(limits_path, "limits file")
     own = read_toml(rows_path, "rows file")
 
-    kit = limits.get("kit")
-    if kit != kit_name:
-        raise SizeError(f"{limits_path}: kit is {kit!r}, but the sizing runs on {kit_name}")
-    known = kits.kit(kit_name)
-
-    # corners
-    corners = {}
-    for entry in limits.get("corner", []):
-        name = entry.get("name")
-        try:
-            kit_corner = known.corner(name)
-        except kits.KitError as error:
-            raise SizeError(f"{limits_path}: {error}") from None
-        if (entry.get("process"), entry.get("res", "nom"), entry.get("cap", "nom")) != \
-                (kit_corner.process, kit_corner.res, kit_corner.cap):
-            raise SizeError(f"{limits_path}: corner {name} differs from the tables' corner of that name")
-        params = entry.get("params", {})
-        for key in ("cpd_pad", "cpd_j", "rpd_s", "cload", "ipp_thd", "f_thd", "f_mid", "f_noise", "f_noise0"):
-            number(params.get(key), f"corner {name} params.{key}", limits_path)
-        corners[name] = {"vdd": number(entry.get("vdd"), f"corner {name} vdd", limits_path),
-                         "temp": float(entry.get("temp")), "params": dict(params)}
-    if not corners:
-        raise SizeError(f"{limits_path}: no [[corner]]")
+    corners = read_corners(limits, limits_path, kit_name, TIA_PARAMS)
 
     # margins and rows
     margins = section(data, "margins", path)
