@@ -9,6 +9,9 @@ import re
 import subprocess
 from pathlib import Path
 
+import json
+import tomllib
+
 import pytest
 
 from wenrix.kits import kit
@@ -38,13 +41,15 @@ def section(tmp_path_factory):
     return path
 
 
-def simulate(folder, section, bench, stub, **params):
+def simulate(folder, section, bench, stub, extra_options=(), **params):
     text = (BENCHES / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
 
     header = [f".temp {TEMP}"]
     header += [f".param {name}={value!r}" for name, value in {**CORNER, **params}.items()]
-    header += [f".include {section}", f".include {CASES / stub}.spice"]
+    cell = stub if isinstance(stub, Path) else CASES / f"{stub}.spice"
+    header += [f".include {section}", f".include {cell}"]
+    header += [f".options {options}" for options in extra_options]
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([title, *header, body]))
 
@@ -84,12 +89,28 @@ def xhigh_po_ohm(width, length, temp):
     return 2 * head + sheet * leff / weff
 
 
+def law_by_hand():
+    """IREF of the law at tt 27 C from the kit's resistor equations, A."""
+    law = json.loads((ROOT / "views/bgr/sizing.json").read_text())["law"]
+    ohms = xhigh_po_ohm(1.41, law["l"], TEMP)
+    return law["ratio"] * THERMAL * (TEMP + KELVIN) * math.log(8) / ohms
+
+
 def test_law_ua_is_mirrored_ptat_over_r1(tmp_path, section):
     status, figures = simulate(tmp_path, section, "bgr_op", "bgr_parabola",
                                vref0=1.2, curve=0, t_vertex=27, iref=20e-6, r_dd=1e6)
     assert status == 0
-    law = 2 * THERMAL * (TEMP + KELVIN) * math.log(8) / xhigh_po_ohm(1.41, 3.607, TEMP)
-    assert figures["law_ua"] == pytest.approx(law * 1e6, rel=0.005)
+    assert figures["law_ua"] == pytest.approx(law_by_hand() * 1e6, rel=0.005)
+
+
+def test_schematic_iref_against_the_law_by_hand(tmp_path, section):
+    # the sized bandgap at tt 27 C; its IREF sits 1.6 % over the law, from
+    # the PNPs' departure from U_T ln 8 and the amplifier's offset
+    options = tomllib.loads((ROOT / "signoff/bgr.toml").read_text())["spice"]["options"]
+    status, figures = simulate(tmp_path, section, "bgr_op", ROOT / "views/bgr/bgr.spice",
+                               extra_options=(options,))
+    assert status == 0
+    assert figures["iref_ua"] == pytest.approx(law_by_hand() * 1e6 * 1.016, rel=0.01)
 
 
 def test_op_figures_of_fixed_stub(tmp_path, section):

@@ -116,7 +116,7 @@ The predicted tempco at tt, the box of a parabola through the three points, is 3
   1. A pair of 38 µm with a 0.5 pF Miller capacitor gave 33.6 to 35.4 dB at tt 27 °C, ss −40 °C and ff −40 °C.
   2. The same pair with twice the tail current and a 0.8 pF Miller capacitor gave 36.1 to 39.9 dB at six points.
   3. The present pair of 140 µm, sized for its offset, needs 2 pF of Miller capacitance and gives 29.5 to 33.9 dB.
-  A larger filter trades start-up time for rejection at a fixed branch current, since both scale with the capacitance over the current. The second design gave an IREF sigma of 8.4 % over 30 mismatch samples, so the offset budget was kept and the row stays unmet.
+  A larger filter trades start-up time for rejection at a fixed branch current, since both scale with the capacitance over the current. The mirrors are not cascoded. At 1 MHz the VREF branch's current follows the core current that the loop holds, and source degeneration of every mirror device (50 kΩ, a 4-fold cut in gm) left the rejection unchanged in an early design, because the loop then held the current with the same error. A cascode would not remove that error either. The second design gave an IREF sigma of 8.4 % over 30 mismatch samples, so the offset budget was kept and the row stays unmet.
 - **Start-up:** the kick pulls VG to 0.4 V and IREF to about 200 µA, the slow loop overshoots VG to cut-off, and the kick fires a second time. The core holds at about 5 µs and the filter settles VREF about 6 µs later. A weaker pull-down (1/0.5 to 0.5/2 µm) removed a relaxation oscillation at ss −40 °C, and a smaller VR capacitance gained 0.3 µs for 3 dB of PSRR.
 - **Mismatch:** one of 30 samples has IREF 11.1 % over its law. The amplifier's offset budget of 2 mV sigma is 3.7 % of IREF, and R1 and the IREF mirror add their own mismatch.
 - **Tempco prediction:** only to a factor of two (section 5).
