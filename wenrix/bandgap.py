@@ -217,6 +217,15 @@ def gate_of(tables, name, l, finger_current, vds):
     return brentq(excess, low, high, xtol=1e-7)
 
 
+def load_diode(tables, spec, sizes, half):
+    """Gate voltage of the first stage's diode-connected load at half the
+    tail current."""
+    diode = 0.6
+    for _ in range(4):
+        diode = gate_of(tables, "nfet_01v8", spec.amp["load_l"], half / sizes["load"], diode)
+    return diode
+
+
 def mirror_gain(tables, spec, finger_current, vsd_in, vsd_out):
     """Output over input current of the PMOS mirror, from the gate voltage
     that gives finger_current at vsd_in; the outputs sit at other drain
@@ -241,9 +250,7 @@ def amp_offset(tables, spec, sizes, current):
     half = current * sizes["tail"] / m / 2
 
     # first-stage load at its diode bias, second-stage nfet at its drain VG
-    diode = 0.6
-    for _ in range(4):
-        diode = gate_of(tables, "nfet_01v8", amp["load_l"], half / sizes["load"], diode)
+    diode = load_diode(tables, spec, sizes, half)
     drive = gate_of(tables, "nfet_01v8", amp["load_l"], second / sizes["stage2"], spec.vdd - source)
 
     # first-stage gain from the pair and its load at balance
@@ -405,7 +412,7 @@ def predict(spec, points, length, units, body, segments, sizes):
         r1 = units * unit_ohms(tables, spec, length)
         current = branch_current(tables, r1, ratio, lambda value: amp_offset(tables, spec, sizes, value))
         r2 = r2_ohms(tables, spec, body, segments)
-        vref = tables.vbe(current, 1) + current * r2
+
         # The mirror's gain is read at 27 C and kept at the other temperatures:
         # the tables' 0.1 V steps of V_DS drift it by more than ngspice shows.
         if corner not in gains:
@@ -465,9 +472,7 @@ def bias_guess(spec, typical, sizes, units, length, vref):
     emitter = typical.vbe(current, 1)
     gate = spec.vdd - gate_of(typical, "pfet_01v8", spec.mirror["l"], current / m, spec.vdd - emitter)
     half = current * sizes["tail"] / m / 2
-    diode = 0.6
-    for _ in range(4):
-        diode = gate_of(typical, "nfet_01v8", amp["load_l"], half / sizes["load"], diode)
+    diode = load_diode(typical, spec, sizes, half)
     tail = emitter + gate_of(typical, "pfet_01v8_lvt", amp["pair_l"], half / sizes["pair"], tail_drop(emitter, diode))
     values = {"VA": emitter, "VB": emitter, "VE2": typical.vbe(current, ratio), "VE3": typical.vbe(current, 1),
               "VR": vref, "VREF": vref, "VG": gate, "OUT": gate, "VT": tail, "D1": diode, "O1": diode,
