@@ -15,15 +15,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from wenrix import kits, simulate
-from wenrix.layout.mos import STRIP
 from wenrix.netlist import TEMPLATES, write_atomic
-from wenrix.size import THERMAL, SizeError, dumps, law_length, number, numbers, read_corners, read_toml
+from wenrix.size import THERMAL, SizeError, dumps, law_current, law_length, number, numbers, read_corners, read_toml
 from wenrix.size import section as read_section
 from wenrix.tables import KELVIN, TableError, open_tables
+from wenrix.tia import PREFIX
 
 GENERATOR = "wenrix size bandgap (wenrix/bandgap.py)"
-PREFIX    = "sky130_fd_pr__"
-LOG8      = math.log(8)
 SPAN      = (-40.0, 125.0)      # C, the box of the tempco
 LOOP      = "benches/bgr_loop.sp"
 
@@ -42,9 +40,6 @@ SPEC_KEYS = {
 
 # own rows of signoff/bgr.toml that the sizing holds, and their figures
 ROWS = {"vref": "op.vref_v", "iref": "op.iref_err_pct", "idd": "op.idd_ma", "pm": "loop.pm_deg"}
-
-FINGER = {"pfet_01v8": 5.0, "nfet_01v8": 5.0, "pfet_01v8_lvt": 2.0}
-
 
 # ------------------------------------------------------------------------------
 # Specification
@@ -177,15 +172,20 @@ def load_spec(path, kit_name="sky130", root=None):
 # Core model
 # ------------------------------------------------------------------------------
 
+def ohms(tables, family, body, segments=1):
+    """A resistor of segments in series, body um of them all, at the
+    tables' corner and temperature."""
+    fit = tables.resistor(family)
+    return fit["sheet"] * body / fit["w"] + segments * fit["end"]
+
+
 def unit_ohms(tables, spec, length):
-    fit = tables.resistor(spec.parts["resistor"])
-    return fit["sheet"] * length / fit["w"] + fit["end"]
+    return ohms(tables, spec.parts["resistor"], length)
 
 
-def law_ua(spec, tables, length):
-    kelvin = tables.temp + KELVIN
-    thermal = THERMAL * kelvin / (27 + KELVIN)
-    return 1e6 * spec.iref["ratio"] * thermal * LOG8 / unit_ohms(tables, spec, length)
+def width(spec, name):
+    """Width of one finger of a kit device, as the tables sweep it."""
+    return kits.kit(spec.kit).mos[name].width
 
 
 def branch_current(tables, r1, ratio, offset=None):
@@ -243,10 +243,8 @@ def amp_offset(tables, spec, sizes, current):
     amp, m = spec.amp, sizes["mirror"]
     vbe = tables.vbe(current, 1)
     source = gate_of(tables, "pfet_01v8", spec.mirror["l"], current / m, spec.vdd - vbe)
-    fit = tables.resistor(spec.parts["load"])
     load = sizes["stage2_load"]
-    ohms = fit["sheet"] * load["l"] * load["segments"] / fit["w"] + load["segments"] * fit["end"]
-    second = source / ohms
+    second = source / ohms(tables, spec.parts["load"], load["l"] * load["segments"], load["segments"])
     half = current * sizes["tail"] / m / 2
 
     # first-stage load at its diode bias, second-stage nfet at its drain VG
@@ -254,12 +252,12 @@ def amp_offset(tables, spec, sizes, current):
     drive = gate_of(tables, "nfet_01v8", amp["load_l"], second / sizes["stage2"], spec.vdd - source)
 
     # first-stage gain from the pair and its load at balance
-    width = FINGER["nfet_01v8"] * sizes["load"]
-    nfet = tables.point(f"{PREFIX}nfet_01v8", amp["load_l"], diode, diode, w=width)
+    load_width = width(spec, "nfet_01v8") * sizes["load"]
+    nfet = tables.point(f"{PREFIX}nfet_01v8", amp["load_l"], diode, diode, w=load_width)
     drop = tail_drop(vbe, diode)
     pair_vgs = gate_of(tables, "pfet_01v8_lvt", amp["pair_l"], half / sizes["pair"], drop)
     pair = tables.point(f"{PREFIX}pfet_01v8_lvt", amp["pair_l"], pair_vgs, drop,
-                        w=FINGER["pfet_01v8_lvt"] * sizes["pair"])
+                        w=width(spec, "pfet_01v8_lvt") * sizes["pair"])
     gain = pair["gm"] / (pair["gds"] + nfet["gds"])
     return (drive - diode) / gain
 
@@ -297,8 +295,7 @@ def vref_gain(tables, spec, current, fingers, vsd_out):
 
 
 def r2_ohms(tables, spec, body, segments):
-    fit = tables.resistor(spec.parts["resistor"])
-    return fit["sheet"] * body / fit["w"] + segments * fit["end"]
+    return ohms(tables, spec.parts["resistor"], body, segments)
 
 
 def box_tempco(temps, vrefs):
@@ -329,19 +326,19 @@ def offset_parts(spec, typical, sizes, current):
     kit = kits.kit(spec.kit)
     amp, m = spec.amp, sizes["mirror"]
     half = current * sizes["tail"] / m / 2
-    pair_area = FINGER["pfet_01v8_lvt"] * amp["pair_l"] * sizes["pair"]
-    load_area = FINGER["nfet_01v8"] * amp["load_l"] * sizes["load"]
-    mirror_area = FINGER["pfet_01v8"] * spec.mirror["l"] * m
+    pair_area = width(spec, "pfet_01v8_lvt") * amp["pair_l"] * sizes["pair"]
+    load_area = width(spec, "nfet_01v8") * amp["load_l"] * sizes["load"]
+    mirror_area = width(spec, "pfet_01v8") * spec.mirror["l"] * m
 
     diode = gate_of(typical, "nfet_01v8", amp["load_l"], half / sizes["load"], 0.6)
     load = typical.point(f"{PREFIX}nfet_01v8", amp["load_l"], diode, diode,
-                         w=FINGER["nfet_01v8"] * sizes["load"])
+                         w=width(spec, "nfet_01v8") * sizes["load"])
     pair_vgs = gate_of(typical, "pfet_01v8_lvt", amp["pair_l"], half / sizes["pair"], 0.5)
     pair = typical.point(f"{PREFIX}pfet_01v8_lvt", amp["pair_l"], pair_vgs, 0.5,
-                         w=FINGER["pfet_01v8_lvt"] * sizes["pair"])
+                         w=width(spec, "pfet_01v8_lvt") * sizes["pair"])
     mirror_vgs = gate_of(typical, "pfet_01v8", spec.mirror["l"], current / m, 0.9)
     mirror = typical.point(f"{PREFIX}pfet_01v8", spec.mirror["l"], mirror_vgs, 0.9,
-                           w=FINGER["pfet_01v8"] * m)
+                           w=width(spec, "pfet_01v8") * m)
     thermal = THERMAL * (typical.temp + KELVIN) / (27 + KELVIN)
     root2 = math.sqrt(2)
     return {"pair": root2 * kit.pelgrom("pfet_01v8_lvt") / math.sqrt(pair_area),
@@ -397,7 +394,7 @@ def weak_current(tables, spec):
     pfet = tables.device(f"{PREFIX}pfet_01v8")
     longest = max(pfet.l)
     point = tables.point(f"{PREFIX}pfet_01v8", longest, 1.75, 1.75)
-    return point["id"] * (spec.startup["weak_w"] / FINGER["pfet_01v8"]) * longest / spec.startup["weak_l"]
+    return point["id"] * (spec.startup["weak_w"] / width(spec, "pfet_01v8")) * longest / spec.startup["weak_l"]
 
 
 # ------------------------------------------------------------------------------
@@ -423,7 +420,7 @@ def predict(spec, points, length, units, body, segments, sizes):
         third = current * gains[corner]
         vref = tables.vbe(third, 1) + third * r2
         iref = spec.iref["ratio"] * units * current
-        law = law_ua(spec, tables, length) * 1e-6
+        law = law_current(spec.iref, tables, length) * 1e-6
         overhead = 3 + sum(sizes["shares"].values())
         weak = weak_current(tables, spec)
         if spec.startup["sink"] * current / sizes["mirror"] < 3 * weak:
@@ -489,10 +486,13 @@ def tail_drop(emitter, diode):
 # Schematic
 # ------------------------------------------------------------------------------
 
-def finger(model, w, l, m):
-    area = round(w * STRIP / 2, 6)
-    perimeter = round(w + STRIP, 6)
-    return {"model": f"{PREFIX}{model}", "w": w, "l": l, "m": m, "area": area, "perimeter": perimeter}
+def finger(spec, name, l, m):
+    """One multi-finger MOS of the schematic, with the junctions of a layout
+    finger."""
+    device = kits.kit(spec.kit).mos[name]
+    junctions = device.finger
+    return {"model": device.model, "w": device.width, "l": l, "m": m, "area": junctions["ad"],
+            "perimeter": junctions["pd"]}
 
 
 def chain(prefix, start, end, body, segments):
@@ -601,8 +601,8 @@ def resistor_of(fit, ohms, segment_max):
 
 def sizing_of(spec, length, units, body, segments, sizes, side, guess):
     mirror, amp, parts, startup = spec.mirror, spec.amp, spec.parts, spec.startup
-    pfet = lambda m: finger("pfet_01v8", FINGER["pfet_01v8"], mirror["l"], m)
-    nfet = lambda m, l: finger("nfet_01v8", FINGER["nfet_01v8"], l, m)
+    pfet = lambda m: finger(spec, "pfet_01v8", mirror["l"], m)
+    nfet = lambda m, l: finger(spec, "nfet_01v8", l, m)
     cap = {"model": parts["mos_cap"], "w": spec.filter["cap_w"], "l": spec.filter["cap_l"]}
     return {
         "generator": f"{GENERATOR} from {spec.path.as_posix()}",
@@ -617,7 +617,7 @@ def sizing_of(spec, length, units, body, segments, sizes, side, guess):
             "r1": {"units": units, "l": round(length, 4)},
             "r2": {"segments": segments, "l": round(body / segments, 4)},
             "tail": pfet(sizes["tail"]),
-            "pair": finger("pfet_01v8_lvt", FINGER["pfet_01v8_lvt"], amp["pair_l"], sizes["pair"]),
+            "pair": finger(spec, "pfet_01v8_lvt", amp["pair_l"], sizes["pair"]),
             "load": nfet(sizes["load"], amp["load_l"]),
             "stage2": nfet(sizes["stage2"], amp["load_l"]),
             "stage2_load": sizes["stage2_load"],
@@ -647,8 +647,8 @@ def open_points(spec):
 
 
 def size(spec, jobs=None, work=None, log=print):
-    """Sizes the bandgap; returns the sizing dictionary and the two
-    rendered netlists. Nothing is written here."""
+    """Sizes the bandgap; returns the sizing dictionary. Nothing is written
+    here."""
     reference, points = open_points(spec)
     try:
         cold, hot = (open_tables(spec.tables, spec.kit, "tt", temp) for temp in SPAN)
@@ -669,7 +669,7 @@ def size(spec, jobs=None, work=None, log=print):
         log(f"  R1 of {units} law units, {current * 1e6:.3f} uA a branch: "
             + ", ".join(f"{name} {value:g} {'holds' if holds else 'misses'}" for name, value, holds in verdicts))
         if all(holds for _, _, holds in verdicts):
-            chosen = (units, body, segments, sizes, entries)
+            chosen = (units, current, body, segments, sizes, entries)
             break
         misses = sum(not holds for _, _, holds in verdicts)
         if closest is None or misses <= closest[2]:
@@ -679,7 +679,7 @@ def size(spec, jobs=None, work=None, log=print):
         missed = [f"{name} at {value:g}" for name, value, holds in verdicts if not holds]
         raise SizeError(f"infeasible: every branch current misses a row; with R1 of {units} units, "
                         + ", ".join(missed))
-    units, body, segments, sizes, entries = chosen
+    units, current, body, segments, sizes, entries = chosen
 
     typical = next(entry for entry in entries if entry["corner"] == "tt" and entry["temp"] == 27.0)
     guess = bias_guess(spec, reference, sizes, units, length, typical["vref_v"])
@@ -726,8 +726,7 @@ def size(spec, jobs=None, work=None, log=print):
 
     sizing = sizing_of(spec, length, units, body, segments, sizes, side, guess)
     sizing["spec"] = spec.path.as_posix()
-    sizing["branch_ua_tt27"] = round(branch_current(reference, units * unit_ohms(reference, spec, length),
-                                                    ratio) * 1e6, 4)
+    sizing["branch_ua_tt27"] = round(current * 1e6, 4)
     sizing["r2_over_r1"] = round(r2_ohms(reference, spec, body, segments)
                                  / (units * unit_ohms(reference, spec, length)), 5)
     sizing["offset_sigma_mv"] = sizes["offset_mv"]

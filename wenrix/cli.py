@@ -152,8 +152,9 @@ def parser():
 
     size = command(commands, "size", "size a block from its specification", command_size)
     size.add_argument("block", choices=sorted(DEFAULT_SPEC))
-    size.add_argument("--spec", default=None, help="default specs/BLOCK.toml")
-    size.add_argument("--out", default=None, help="default views/BLOCK/sizing.json; the schematic goes beside it")
+    size.add_argument("--spec", default=None, help="default specs/tia.toml or specs/bgr.toml")
+    size.add_argument("--out", default=None,
+                      help="default views/tia/ or views/bgr/sizing.json; the bandgap's schematic goes beside it")
     size.add_argument("--jobs", type=int, default=None, help="most ngspice runs at once")
 
     signoff = command(commands, "signoff", "run signoff on a block, verdict unchanged", command_signoff)

@@ -298,13 +298,18 @@ def law_length(iref, reference):
     return squares * base["w"]
 
 
+def law_current(iref, tables, length):
+    """IREF of the law (uA) at the tables' corner and temperature, for an R1
+    of body length length at the tables' width."""
+    fit = tables.resistor(iref["resistor"])
+    thermal = THERMAL * (tables.temp + 273.15) / 300.15
+    return 1e6 * iref["ratio"] * thermal * math.log(8) / (fit["sheet"] * length / fit["w"] + fit["end"])
+
+
 def iref_law(spec, tables, reference):
     """IREF of the law at one corner and temperature, uA. R1 keeps the
     geometry that gives tt27_ua at tt 27 C and takes this corner's sheet."""
-    length = law_length(spec.iref, reference)
-    fit = tables.resistor(spec.iref["resistor"])
-    thermal = THERMAL * (tables.temp + 273.15) / 300.15
-    return 1e6 * spec.iref["ratio"] * thermal * math.log(8) / (fit["sheet"] * length / fit["w"] + fit["end"])
+    return law_current(spec.iref, tables, law_length(spec.iref, reference))
 
 
 def conditions(spec):
