@@ -9,10 +9,10 @@ RESIZED  := build/views/sizing.json
 BGR_SPEC := specs/bgr.toml
 BGR      := views/bgr/sizing.json
 BGR_RE   := build/views/bgr/sizing.json
-GDS      := build/gds/tia_core.gds
+GDS      := build/gds/tia.gds
 LUT      := build/lut
 LUT_DONE := $(LUT)/done.stamp
-REBUILT  := build/views/tia_core.spice
+REBUILT  := build/views/tia.spice
 
 # One stamp for each Python environment, so a new venv installs on first use.
 ENV_ID   := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
@@ -73,11 +73,12 @@ resize: $(INSTALL) $(LUT_DONE)
 # Views from sizing.json
 # ------------------------------------------------------------------------------
 
-# The committed schematic is rendered again into build/ for the rebuilt check.
+# The committed schematics (tia, tia_core, tia_rail) are rendered again into
+# build/views/ for the rebuilt check.
 schematic: $(REBUILT)
 
-$(REBUILT): $(SIZING) wenrix/netlist.py wenrix/templates/tia_core.spice.j2 | $(INSTALL)
-	$(PYTHON) -m wenrix.netlist $(SIZING) $@
+$(REBUILT): $(SIZING) wenrix/netlist.py $(wildcard wenrix/templates/tia*.spice.j2) | $(INSTALL)
+	$(PYTHON) -m wenrix.netlist $(SIZING) $(dir $@)
 
 layout: $(GDS)
 

@@ -39,11 +39,19 @@ def test_committed_schematic_is_rendered_from_sizing(sizing):
     assert render_tia_core(sizing) == SCHEMATIC.read_text()
 
 
-def test_main_writes_the_same_file(tmp_path):
-    out = tmp_path / "tia_core.spice"
-    assert main([str(SIZING), str(out)]) == 0
-    assert out.read_bytes() == SCHEMATIC.read_bytes()
-    assert [path.name for path in tmp_path.iterdir()] == ["tia_core.spice"]
+def test_main_writes_the_same_files(tmp_path):
+    assert main([str(SIZING), str(tmp_path)]) == 0
+    names = sorted(path.name for path in tmp_path.iterdir())
+    assert names == ["tia.spice", "tia_core.spice", "tia_rail.spice"]
+    for name in names:
+        assert (tmp_path / name).read_bytes() == (ROOT / "views/tia" / name).read_bytes()
+
+
+def test_main_refuses_a_file_as_folder(tmp_path):
+    target = tmp_path / "taken"
+    target.write_text("x")
+    assert main([str(SIZING), str(target)]) == 1
+    assert target.read_text() == "x"
 
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# wenrix/netlist.py        TIA core schematic rendered from sizing.json
+# wenrix/netlist.py        TIA schematics rendered from sizing.json
 # ==============================================================================
 
 import json
@@ -53,6 +53,60 @@ SCHEMA = [
     ("replica_cap.l",            "number"),
 ]
 
+# the regulated rail, under the key rail
+RAIL_SCHEMA = [
+    ("rail.n",                     "number"),
+    ("rail.mirror.model",          "text"),
+    ("rail.mirror.w",              "number"),
+    ("rail.mirror.l",              "number"),
+    ("rail.mirror.input",          "count"),
+    ("rail.mirror.reference",      "count"),
+    ("rail.mirror.tail",           "count"),
+    ("rail.mirror.sink",           "count"),
+    ("rail.source.model",          "text"),
+    ("rail.source.w",              "number"),
+    ("rail.source.l",              "number"),
+    ("rail.source.reference",      "count"),
+    ("rail.source.output",         "count"),
+    ("rail.bias.nfet.w",           "number"),
+    ("rail.bias.nfet.l",           "number"),
+    ("rail.bias.pfet.w",           "number"),
+    ("rail.bias.pfet.l",           "number"),
+    ("rail.filter.resistor.w",     "number"),
+    ("rail.filter.resistor.l",     "number"),
+    ("rail.filter.cap.w",          "number"),
+    ("rail.filter.cap.l",          "number"),
+    ("rail.filter.cap.fingers",    "count"),
+    ("rail.pair.model",            "text"),
+    ("rail.pair.w",                "number"),
+    ("rail.pair.l",                "number"),
+    ("rail.pair.fingers",          "count"),
+    ("rail.load.model",            "text"),
+    ("rail.load.w",                "number"),
+    ("rail.load.l",                "number"),
+    ("rail.load.fingers",          "count"),
+    ("rail.stage2.model",          "text"),
+    ("rail.stage2.w",              "number"),
+    ("rail.stage2.l",              "number"),
+    ("rail.stage2.fingers",        "count"),
+    ("rail.miller.w",              "number"),
+    ("rail.miller.l",              "number"),
+    ("rail.zero.l",                "number"),
+    ("rail.zero.segments",         "count"),
+    ("rail.keeper.w",              "number"),
+    ("rail.keeper.l",              "number"),
+    ("rail.pass.model",            "text"),
+    ("rail.pass.w",                "number"),
+    ("rail.pass.l",                "number"),
+    ("rail.pass.fingers",          "count"),
+    ("rail.decoupling.mim.w",      "number"),
+    ("rail.decoupling.mim.l",      "number"),
+    ("rail.decoupling.mim.count",  "count"),
+    ("rail.decoupling.mos.w",      "number"),
+    ("rail.decoupling.mos.l",      "number"),
+    ("rail.decoupling.mos.fingers", "count"),
+]
+
 LEG_SCHEMA = [("l", "number"), ("segments", "count"), ("switch_fingers", "count")]
 CAP_SCHEMA = [("w", "number"), ("l", "number")]
 
@@ -104,7 +158,7 @@ def check_sizing(sizing, source="sizing"):
     """Raise ValueError naming the source and key of the first bad entry."""
     if not isinstance(sizing, dict):
         raise ValueError(f"{source}: top level must be a JSON object")
-    for key, kind in SCHEMA:
+    for key, kind in SCHEMA + RAIL_SCHEMA:
         check_value(lookup(sizing, key, source), kind, key, source)
 
     # feedback capacitors are optional, one per R_F value
@@ -238,15 +292,7 @@ def render_tia_core(sizing: dict) -> str:
     ]
 
     replica_cap = sizing["replica_cap"]
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        autoescape=False,
-    )
-    template = environment.get_template("tia_core.spice.j2")
+    template = environment().get_template("tia_core.spice.j2")
     return template.render(
         generator=sizing["generator"],
         inverters=inverters,
@@ -261,6 +307,101 @@ def render_tia_core(sizing: dict) -> str:
         cap={"model": replica_cap["model"], "w": number(replica_cap["w"]), "l": number(replica_cap["l"])},
         decoder=decoder,
     )
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        autoescape=False,
+    )
+
+
+def mos_line(name, drain, gate, source, bulk, model, w, l, fingers=1):
+    """One MOS instance; multi-finger devices carry the junctions of the
+    layout's shared strips, as the core does."""
+    text = f"{name:<6} {drain:<5} {gate:<5} {source:<5} {bulk:<4} {model} w={number(w)} l={number(l)}"
+    if fingers > 1:
+        text += (f" m={fingers} ad={number(w * DIFFUSION_STRIP / 2)} as={number(w * DIFFUSION_STRIP / 2)}"
+                 f" pd={number(w + DIFFUSION_STRIP)} ps={number(w + DIFFUSION_STRIP)}")
+    return text
+
+
+def render_tia_rail(sizing: dict) -> str:
+    check_sizing(sizing)
+    rail = sizing["rail"]
+    core = sizing["core"]
+    resistor = sizing["feedback"]["model"]
+    capacitor = sizing["replica_cap"]["model"]
+    mirror, source = rail["mirror"], rail["source"]
+
+    def copy(name, drain, fingers):
+        return mos_line(name, drain, "IREF", "VSS", "VSS", mirror["model"], mirror["w"], mirror["l"], fingers)
+
+    def fet(name, drain, gate, src, bulk, device, model=None):
+        return mos_line(name, drain, gate, src, bulk, model or device["model"], device["w"], device["l"],
+                        device.get("fingers", 1))
+
+    zero = rail["zero"]
+    zero_nodes = ["CZ"] + [f"CZ_{index}" for index in range(1, zero["segments"])] + ["PG"]
+    decoupling = rail["decoupling"]
+    mim = decoupling["mim"]
+    groups = [
+        ("bias mirror, IREF in", [
+            copy("xmi", "IREF", rail["mirror"]["input"]),
+            copy("xmr", "NP", rail["mirror"]["reference"]),
+            copy("xmt", "TAIL", rail["mirror"]["tail"]),
+            copy("xms", "PG", rail["mirror"]["sink"]),
+        ]),
+        ("PMOS reference and bias source", [
+            fet("xpr", "NP", "NP", "VDD", "VDD", {**source, "fingers": source["reference"]}),
+            fet("xps", "VY", "NP", "VDD", "VDD", {**source, "fingers": source["output"]}),
+        ]),
+        (f"bias inverter, 1/{number(rail['n'])} of the core inverter", [
+            fet("xbn", "VB", "VB", "VSS", "VSS", rail["bias"]["nfet"], core["nfet"]["model"]),
+            fet("xbp", "VB", "VB", "VY", "VY", rail["bias"]["pfet"], core["pfet"]["model"]),
+        ]),
+        ("reference filter", [
+            fet("xfr", "VYF", "VSS", "VY", "VDD", rail["filter"]["resistor"], DECODER_PFET),
+            fet("xfc", "VSS", "VYF", "VSS", "VSS", rail["filter"]["cap"], DECODER_NFET),
+        ]),
+        ("error amplifier, first stage", [
+            fet("xa1", "D1", "VYF", "TAIL", "VSS", rail["pair"]),
+            fet("xa2", "O1", "FB", "TAIL", "VSS", rail["pair"]),
+            fet("xl1", "D1", "D1", "VDD", "VDD", rail["load"]),
+            fet("xl2", "O1", "D1", "VDD", "VDD", rail["load"]),
+        ]),
+        ("second stage, its Miller capacitor and zero resistor", [
+            fet("xo", "PG", "O1", "VDD", "VDD", rail["stage2"]),
+            f"xcc    O1    CZ    {capacitor} w={number(rail['miller']['w'])} l={number(rail['miller']['l'])}",
+        ] + [f"xrz_{index:<2} {a:<5} {b:<5} VSS   {resistor} l={number(zero['l'])}"
+             for index, (a, b) in enumerate(zip(zero_nodes, zero_nodes[1:]), 1)]),
+        ("keeper, holds the pass device off until the mirror sinks current", [
+            fet("xk", "PG", "VSS", "VDD", "VDD", rail["keeper"], DECODER_PFET),
+        ]),
+        ("pass device", [
+            fet("xpass", "VDDA", "PG", "VDD", "VDD", rail["pass"]),
+        ]),
+        ("decoupling, MIM top plates on VDDA", [
+            f"xcd_{index:<2} VDDA  VSS   {capacitor} w={number(mim['w'])} l={number(mim['l'])}"
+            for index in range(1, mim["count"] + 1)
+        ] + [fet("xcm", "VSS", "VDDA", "VSS", "VSS", decoupling["mos"], DECODER_NFET)]),
+    ]
+    template = environment().get_template("tia_rail.spice.j2")
+    return template.render(generator=sizing["generator"],
+                           groups=[{"label": label, "devices": devices} for label, devices in groups])
+
+
+def render_tia(sizing: dict) -> str:
+    check_sizing(sizing)
+    return environment().get_template("tia.spice.j2").render(generator=sizing["generator"])
+
+
+# cell name -> renderer, in the order the top cell needs them
+VIEWS = {"tia_core": render_tia_core, "tia_rail": render_tia_rail, "tia": render_tia}
 
 
 def write_atomic(path, text):
@@ -281,18 +422,45 @@ def write_atomic(path, text):
 # Command line
 # ------------------------------------------------------------------------------
 
+def write_all(files):
+    """Writes every (path, text) or none: each to a temporary name first."""
+    staged = []
+    try:
+        for path, text in files:
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+            staged.append((temporary, path))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            os.chmod(temporary, 0o644)
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    except BaseException:
+        for temporary, _ in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+        raise
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python3 -m wenrix.netlist SIZING.json OUT.spice", file=sys.stderr)
+        print("usage: python3 -m wenrix.netlist SIZING.json OUT_FOLDER", file=sys.stderr)
         return 2
+    folder = Path(argv[1])
+    if folder.exists() and not folder.is_dir():
+        print(f"wenrix.netlist: error: {folder} is not a folder", file=sys.stderr)
+        return 1
     try:
-        text = render_tia_core(load_sizing(argv[0]))
+        sizing = load_sizing(argv[0])
+        files = [(folder / f"{cell}.spice", render(sizing)) for cell, render in VIEWS.items()]
     except (ValueError, FileNotFoundError) as error:
         print(f"wenrix.netlist: error: {error}", file=sys.stderr)
         return 1
-    write_atomic(argv[1], text)
-    print(f"wrote {argv[1]}")
+    write_all(files)
+    for path, _ in files:
+        print(f"wrote {path}")
     return 0
 
 
