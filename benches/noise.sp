@@ -1,14 +1,27 @@
 TIA input-referred noise
 * ==============================================================================
-* benches/noise.sp        input-referred rms noise current of tia_core
+* benches/noise.sp        input-referred rms noise current of tia
 * ==============================================================================
 
+.include $ROOT/views/bgr/iref_law.spice
+
+* IREF scale on the law
+* The locked rows set no iref_k and run at this default. A row's own value
+* wins, because signoff repeats its parameters after the deck's lines.
+.param iref_k = 1
+
 * supplies
-* VDDA is an ideal 1.75 V source for now. It stands in for the regulated rail
-* until the bias rail is built, so no figure here includes the regulator.
-VDDA  VDDA  0  1.75
 VDD   VDD   0  {vdd}
 VSS   VSS   0  0
+
+* bandgap budget, a fixed load on VDD
+* IREF is part of the budget, so the stand-in sources it from ground.
+IBGR  VDD   0  0.1m
+
+* IREF stand-in, the law's current times iref_k into IREF
+xlaw  LAW   VSS   iref_law
+VLAW  LAW   0     0
+FIR   0     IREF  VLAW  {iref_k}
 
 * gain code
 VG1   G1    0  {vdd * floor(gain / 2)}
@@ -25,7 +38,7 @@ CPAD  IN    0    {cpd_pad}
 CLP   OUTP  0  {cload}
 CLN   OUTN  0  {cload}
 
-xdut VDDA VDD VSS IN OUTP OUTN G1 G0 tia_core
+xdut VDD VSS IN G1 G0 IREF OUTP OUTN tia
 
 .csparam code   = {gain}
 .csparam fstart = {f_noise0}

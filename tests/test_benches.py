@@ -1,7 +1,9 @@
 # ==============================================================================
-# tests/test_benches.py        ngspice benches against ideal tia_core stubs
+# tests/test_benches.py        ngspice benches of tia against stub cells
 # ==============================================================================
 
+import cmath
+import functools
 import math
 import os
 import re
@@ -11,13 +13,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wenrix.kits import kit
+
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES   = ROOT / "tests/cases"
+TOP     = ROOT / "views/tia/tia.spice"
 
 BOLTZMANN = 1.38064852e-23
 KELVIN    = 273.15
 TEMP      = 27
+BUDGET    = 0.1     # bandgap budget drawn from VDD, mA
 
 # typical corner
 CORNER = {
@@ -42,22 +48,33 @@ def db(value):
     return 20 * math.log10(value)
 
 
-def simulate(tmp_path, bench, stub, patch=None, **params):
-    text = (BENCHES / f"{bench}.sp").read_text()
+@functools.cache
+def section():
+    """The kit's typical section, for the IREF stand-in's res_xhigh_po."""
+    return kit("sky130").section("tt")
+
+
+def run(tmp_path, bench, cells, patch=None, **params):
+    text = (BENCHES / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
     if patch:
         assert patch[0] in text
         text = text.replace(*patch)
     title, body = text.split("\n", 1)
+    body = body.rstrip()
+    assert body.endswith("\n.end")
 
-    header = [f".temp {TEMP}"]
-    header += [f".param {name}={value!r}" for name, value in {**CORNER, **params}.items()]
-    header += [f".include {CASES / stub}.sp"]
+    # signoff repeats the parameters after the deck, where they win over its
+    # defaults, so they are written there too
+    values = [f".param {name}={value!r}" for name, value in {**CORNER, **params}.items()]
+    (tmp_path / "tt.spice").write_text(section())
+    header = [f".temp {TEMP}", *values, f".include {tmp_path / 'tt.spice'}"]
+    header += [f".include {cell}" for cell in cells]
     deck = tmp_path / f"{bench}.sp"
-    deck.write_text("\n".join([title, *header, body]))
+    deck.write_text("\n".join([title, *header, body[:-len(".end")], *values, ".end", ""]))
 
-    # Every run takes well under a second. The time-out only catches a hung simulator.
+    # Every run takes a few seconds. The time-out only catches a hung simulator.
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=60)
+                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=120)
 
     figures = {}
     for name, value in FIGURE.findall(result.stdout):
@@ -65,7 +82,14 @@ def simulate(tmp_path, bench, stub, patch=None, **params):
             figures[name] = float(value)
         except ValueError:
             pass
-    return result.returncode, figures
+    return result.returncode, figures, result.stdout
+
+
+def simulate(tmp_path, bench, core, rail="tia_rail_fixed", patch=None, **params):
+    """A bench on the top cell with stub halves."""
+    cells = [TOP, CASES / f"{core}.sp", CASES / f"{rail}.sp"]
+    status, figures, _ = run(tmp_path, bench, cells, patch, **params)
+    return status, figures
 
 
 def codes(*resistances, pole=1e15):
@@ -237,3 +261,143 @@ def test_thd_pct_agrees_with_fft_and_fourier(tmp_path):
 def test_zero_transimpedance_prints_no_thd_pct(tmp_path, r_t):
     status, figures = simulate(tmp_path, "tran", "tia_core_square", r_t=r_t, a_sq=0)
     assert "thd_pct" not in figures
+
+
+# ------------------------------------------------------------------------------
+# op.sp
+# ------------------------------------------------------------------------------
+# The rail stub holds V_Y at v_y0, VDDA at share V_Y, and draws the core's
+# current and vdd / r_dd from VDD. The bandgap's budget comes on top.
+
+OP = {"v_y0": 1.62, "r_iref": 0, "share": 0.99, "r_dd": 18e3, "r_core": 1.6e3}
+
+
+@pytest.mark.parametrize("v_y0, r_core", [(1.62, 1.6e3), (1.45, 0.8e3)])
+def test_op_figures_of_known_rail(tmp_path, v_y0, r_core):
+    values = {**OP, "v_y0": v_y0, "r_core": r_core}
+    status, figures = simulate(tmp_path, "op", "tia_core_load", "tia_rail_op", **values)
+    assert status == 0
+    vdda = values["share"] * v_y0
+    assert figures["vy_v"] == pytest.approx(v_y0, abs=1e-6)
+    assert figures["vdda_v"] == pytest.approx(vdda, abs=1e-6)
+    assert figures["headroom_mv"] == pytest.approx(1000 * (CORNER["vdd"] - v_y0), abs=1e-3)
+    idd = BUDGET + 1e3 * (CORNER["vdd"] / values["r_dd"] + vdda / r_core)
+    assert figures["idd_ma"] == pytest.approx(idd, rel=1e-5)
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_iref_k_scales_the_stand_in(tmp_path, scale):
+    # V_Y = r_iref IREF; with no iref_k the deck's default of 1 holds
+    values = {**OP, "v_y0": 0, "r_iref": 1e4}
+    folders = tmp_path / "law", tmp_path / "scaled"
+    for folder in folders:
+        folder.mkdir()
+    status, law = simulate(folders[0], "op", "tia_core_load", "tia_rail_op", **values)
+    assert status == 0
+    status, scaled = simulate(folders[1], "op", "tia_core_load", "tia_rail_op", iref_k=scale, **values)
+    assert status == 0
+    assert 0.1 < law["vy_v"] < 0.5
+    assert scaled["vy_v"] == pytest.approx(scale * law["vy_v"], rel=2e-5)
+
+
+def test_op_gain_code_out_of_range_fails(tmp_path):
+    status, figures = simulate(tmp_path, "op", "tia_core_load", "tia_rail_op", **{**OP, "gain": 4.0})
+    assert status != 0
+    assert "idd_ma" not in figures
+
+
+# ------------------------------------------------------------------------------
+# loop.sp
+# ------------------------------------------------------------------------------
+# The stub's loop gain is T(f) = a0 k / ((1 + j f / f_p1)(1 + j f / f_p2)),
+# k = r_core / (r_s + r_core). With one pole, its VDDA after a load step dI is
+# dI (r_s || r_core) (1 / (1 + T0) + T0 / (1 + T0) exp(-t / tau_cl)), tau_cl =
+# 1 / (2 pi f_p1 (1 + T0)), here taken through the step's 100 ps edge.
+
+LOOP  = {"v_ref": 1.5, "a0": 100, "f_p1": 1e5, "tau_p2": 0, "r_s": 100, "r_core": 1e3}
+EDGE  = 100e-12
+
+
+def loop_cells():
+    return [CASES / "tia_core_load.sp", CASES / "tia_rail_loop.sp"]
+
+
+def loop_gain(frequency, a0, f_p1, f_p2, r_s, r_core):
+    poles = (1 + 1j * frequency / f_p1) * (1 + 1j * frequency / f_p2)
+    return a0 * r_core / (r_s + r_core) / poles
+
+
+def crossover(**values):
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(middle, **values)) > 1 else (low, middle)
+    return low, 180 + math.degrees(cmath.phase(loop_gain(low, **values)))
+
+
+@pytest.mark.parametrize("f_p2", [10e6, 40e6])
+def test_pm_deg_and_fc_mhz_of_two_pole_loop(tmp_path, f_p2):
+    values = {**LOOP, "tau_p2": 1 / (2 * math.pi * f_p2)}
+    status, figures, _ = run(tmp_path, "loop", loop_cells(), **values)
+    assert status == 0
+    hand = {name: LOOP[name] for name in ("a0", "f_p1", "r_s", "r_core")}
+    fc, pm = crossover(f_p2=f_p2, **hand)
+    assert figures["dc_gain_db"] == pytest.approx(db(abs(loop_gain(1e3, f_p2=f_p2, **hand))), abs=0.05)
+    assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(pm, abs=1)
+
+
+def test_load_step_of_first_order_loop(tmp_path):
+    status, figures, _ = run(tmp_path, "loop", loop_cells(), **LOOP)
+    assert status == 0
+
+    gain   = LOOP["a0"] * LOOP["r_core"] / (LOOP["r_s"] + LOOP["r_core"])
+    omega  = 2 * math.pi * LOOP["f_p1"] * math.sqrt(gain ** 2 - 1)
+    assert figures["fc_mhz"] == pytest.approx(omega / (2 * math.pi) / 1e6, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(omega / (2 * math.pi * LOOP["f_p1"]))),
+                                              abs=1)
+
+    # deviation through the edge, then its decay to 5 tau after the edge starts
+    tau    = 1 / omega
+    tau_cl = 1 / (2 * math.pi * LOOP["f_p1"] * (1 + gain))
+    vdda   = LOOP["v_ref"] * gain / (1 + gain)
+    ohms   = LOOP["r_s"] * LOOP["r_core"] / (LOOP["r_s"] + LOOP["r_core"])
+    scale  = 0.1 * vdda / LOOP["r_core"] * ohms
+    flat   = scale / (1 + gain)
+    decay  = scale * gain / (1 + gain) * tau_cl / EDGE
+    peak   = flat + decay * (1 - math.exp(-EDGE / tau_cl))
+    left   = flat + decay * (math.exp(EDGE / tau_cl) - 1) * math.exp(-5 * tau / tau_cl)
+    assert figures["step_mv"] == pytest.approx(1000 * peak, rel=0.005)
+    assert figures["step_settle_pct"] == pytest.approx(100 * left / peak, rel=0.01)
+
+
+def test_loop_below_unity_prints_no_pm_deg(tmp_path):
+    status, figures, output = run(tmp_path, "loop", loop_cells(), **{**LOOP, "a0": 0.5})
+    assert status == 0
+    assert figures["dc_gain_db"] < 0
+    assert "error: the loop gain has no unity crossing" in output
+    assert not {"pm_deg", "fc_mhz", "step_mv", "step_settle_pct"} & set(figures)
+
+
+def test_positive_feedback_fails(tmp_path):
+    status, figures, output = run(tmp_path, "loop", loop_cells(), **{**LOOP, "a0": -100})
+    assert status != 0
+    assert "error: the loop gain at 1 kHz is not positive" in output
+    assert "pm_deg" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Missing cells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench, cells", [
+    ("op",   [TOP, CASES / "tia_core_load.sp"]),
+    ("ac",   [TOP, CASES / "tia_rail_fixed.sp"]),
+    ("loop", [CASES / "tia_rail_loop.sp"]),
+    ("loop", [CASES / "tia_core_load.sp"]),
+])
+def test_missing_cell_fails(tmp_path, bench, cells):
+    values = {**OP, **LOOP, **codes(150, 680, 330, 1500)}
+    status, figures, _ = run(tmp_path, bench, cells, **values)
+    assert status != 0
+    assert not figures

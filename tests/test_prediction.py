@@ -151,6 +151,29 @@ def test_module_runs_from_the_project_root(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# IREF off the law
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale", ["0.9", "1.1"])
+def test_iref_off_the_law_gives_a_note_and_no_figure(tmp_path, capsys, scale):
+    sizing = write_sizing(tmp_path, entries())
+    folder = write_log(tmp_path, AC_LOG)
+    status, out, err = run("ac", environment(folder, SIGNOFF_IREF_K=scale), sizing, capsys)
+    assert (status, err) == (0, "")
+    assert out == f"note: no prediction at IREF {scale} times the law\n"
+    assert not FIGURE.match(out.strip())
+
+
+@pytest.mark.parametrize("scale", ["1", "1.0", ""])
+def test_iref_at_the_law_is_compared(tmp_path, capsys, scale):
+    sizing = write_sizing(tmp_path, entries())
+    folder = write_log(tmp_path, AC_LOG)
+    status, out, err = run("ac", environment(folder, SIGNOFF_IREF_K=scale), sizing, capsys)
+    assert (status, err) == (0, "")
+    assert out == "bw_pred_err_pct = 35.8694\n"
+
+
+# ------------------------------------------------------------------------------
 # Refused inputs
 # ------------------------------------------------------------------------------
 
@@ -185,6 +208,10 @@ def test_missing_variable_is_refused(tmp_path, capsys, name):
 
 # garbled values, then points that sizing.json does not predict
 @pytest.mark.parametrize("override", [
+    {"SIGNOFF_IREF_K": "high"},
+    {"SIGNOFF_IREF_K": "nan"},
+    {"SIGNOFF_IREF_K": "0"},
+    {"SIGNOFF_IREF_K": "-1.1"},
     {"SIGNOFF_TEMP": "hot"},
     {"SIGNOFF_TEMP": "nan"},
     {"SIGNOFF_GAIN": "2.5"},

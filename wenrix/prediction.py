@@ -75,6 +75,16 @@ def number(environ, name):
     return value
 
 
+def iref_scale(environ):
+    """IREF of the run over the law; rows at the law set no iref_k."""
+    if not environ.get("SIGNOFF_IREF_K", "").strip():
+        return 1.0
+    scale = number(environ, "SIGNOFF_IREF_K")
+    if scale <= 0:
+        raise PredictionError(f"SIGNOFF_IREF_K is {scale:g}, not a positive scale")
+    return scale
+
+
 def run_point(environ):
     corner = environ.get("SIGNOFF_CORNER", "").strip()
     if not corner:
@@ -157,8 +167,15 @@ def main(argv=None, environ=None):
 
     # Error lines go to post.log, where signoff reads figures too, so they never
     # hold "name = value".
+    # The sizing predicts IREF at its law only. A run of an IREF-range row gets
+    # a note and no figure, and exits 0, because a failed post voids the run
+    # and with it the row's own figures.
     try:
         args = arguments.parse_args(sys.argv[1:] if argv is None else argv)
+        scale = iref_scale(environ)
+        if scale != 1:
+            print(f"note: no prediction at IREF {scale:g} times the law")
+            return 0
         name, value = compare(args.bench, environ, args.sizing)
     except PredictionError as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
