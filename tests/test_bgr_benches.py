@@ -41,14 +41,19 @@ def section(tmp_path_factory):
     return path
 
 
-def simulate(folder, section, bench, stub, extra_options=(), **params):
+def simulate(folder, section, bench, stub, extra_options=(), patch=None, **params):
+    """A bench on stub cells: a name in tests/cases, a path, or a list of them."""
     text = (BENCHES / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+    if patch:
+        assert patch[0] in text
+        text = text.replace(*patch)
     title, body = text.split("\n", 1)
 
     header = [f".temp {TEMP}"]
     header += [f".param {name}={value!r}" for name, value in {**CORNER, **params}.items()]
-    cell = stub if isinstance(stub, Path) else CASES / f"{stub}.spice"
-    header += [f".include {section}", f".include {cell}"]
+    cells = stub if isinstance(stub, list) else [stub]
+    header += [f".include {section}"]
+    header += [f".include {cell if isinstance(cell, Path) else CASES / f'{cell}.spice'}" for cell in cells]
     header += [f".options {options}" for options in extra_options]
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([title, *header, body]))
@@ -225,12 +230,94 @@ def test_loop_below_unity_prints_no_pm_deg(tmp_path, section):
 
 
 # ------------------------------------------------------------------------------
+# IREF stand-in of the TIA benches
+# ------------------------------------------------------------------------------
+# op.sp on a rail stub whose V_Y is 10 kohm times the current sunk from IREF
+# reads the stand-in's IREF. The sized bandgap sits 1.6 % over its law at tt
+# 27 C, so the two agree within 3 %; the interface allows 10 %.
+
+def stand_in_ua(folder, section, **params):
+    cells = [ROOT / "views/tia/tia.spice", CASES / "tia_core_load.sp", CASES / "tia_rail_op.sp"]
+    status, figures = simulate(folder, section, "op", cells, gain=3, v_y0=0, r_iref=1e4, share=1,
+                               r_dd=1e6, r_core=1e4, **params)
+    assert status == 0
+    return figures["vy_v"] / 1e4 * 1e6
+
+
+def test_stand_in_iref_against_the_bgr_schematic(tmp_path, section):
+    (tmp_path / "tia").mkdir()
+    (tmp_path / "bgr").mkdir()
+    stand_in = stand_in_ua(tmp_path / "tia", section)
+    assert stand_in == pytest.approx(law_by_hand() * 1e6, rel=0.005)
+
+    options = tomllib.loads((ROOT / "signoff/bgr.toml").read_text())["spice"]["options"]
+    status, figures = simulate(tmp_path / "bgr", section, "bgr_op", ROOT / "views/bgr/bgr.spice",
+                               extra_options=(options,))
+    assert status == 0
+    assert figures["law_ua"] == pytest.approx(stand_in, rel=1e-4)
+    assert stand_in == pytest.approx(figures["iref_ua"], rel=0.03)
+
+
+# ------------------------------------------------------------------------------
+# ramp.sp
+# ------------------------------------------------------------------------------
+# The bandgap stub draws iref VDD / vdd and VDD / r_dd, the core stub draws
+# i_core VDD / vdd from VDDA, and the rail stub draws that again from VDD, so
+# the peak supply current is their sum at full VDD. VDDA is share VDD plus a
+# gaussian bump of height bump, which is its peak over the final value.
+
+RAMP = {"vref0": 1.2, "tau": 1e-6, "iref": 20e-6, "r_dd": 18e3, "share": 0.9, "vdda_err": 0, "bump": 0,
+        "t_bump": 20e-6, "width": 2e-6, "i_core": 1e-3, "icore_err": 0}
+
+
+def ramp_cells():
+    return ["bgr_settling", CASES / "tia_rail_ramp.spice", CASES / "tia_core_sink.spice"]
+
+
+def ramp_ipk_ma(values):
+    return (values["iref"] + CORNER["vdd"] / values["r_dd"] + values["i_core"] * (1 - values["icore_err"])) * 1e3
+
+
+@pytest.mark.parametrize("bump", [0, 0.03])
+def test_vdda_over_mv_is_the_bump(tmp_path, section, bump):
+    values = {**RAMP, "bump": bump}
+    status, figures = simulate(tmp_path, section, "ramp", ramp_cells(), **values)
+    assert status == 0
+    assert figures["vdda_over_mv"] == pytest.approx(1000 * bump, abs=0.01)
+    assert figures["state_err_pct"] == pytest.approx(0, abs=1e-4)
+    assert figures["ipk_ma"] == pytest.approx(ramp_ipk_ma(values), rel=1e-3)
+
+
+@pytest.mark.parametrize("vdda_err, icore_err", [(0.01, 0.03), (0.03, 0.01)])
+def test_state_err_pct_is_the_larger_error(tmp_path, section, vdda_err, icore_err):
+    values = {**RAMP, "vdda_err": vdda_err, "icore_err": icore_err}
+    status, figures = simulate(tmp_path, section, "ramp", ramp_cells(), **values)
+    assert status == 0
+    assert figures["state_err_pct"] == pytest.approx(3, abs=1e-3)
+    assert figures["ipk_ma"] == pytest.approx(ramp_ipk_ma(values), rel=1e-3)
+
+
+def test_dc_solution_below_full_vdd_is_refused(tmp_path, section):
+    patch = ("dc {vdd} pwl", "dc {vdd / 2} pwl")
+    status, figures = simulate(tmp_path, section, "ramp", ramp_cells(), patch=patch, **RAMP)
+    assert status != 0
+    assert not figures
+
+
+def test_dc_solution_without_core_current_is_an_error(tmp_path, section):
+    status, figures = simulate(tmp_path, section, "ramp", ramp_cells(), **{**RAMP, "i_core": 0})
+    assert status == 0
+    assert "state_err_pct" not in figures
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("bench, stub", [("bgr_op", "bgr_loop"), ("temp", "bgr_loop"), ("psrr", "bgr_loop"),
-                                         ("startup", "bgr_loop"), ("bgr_loop", "bgr_parabola")])
+                                         ("startup", "bgr_loop"), ("bgr_loop", "bgr_parabola"),
+                                         ("ramp", ramp_cells()[:2]), ("ramp", ramp_cells()[::2])])
 def test_missing_cell_fails(tmp_path, section, bench, stub):
-    status, figures = simulate(tmp_path, section, bench, stub)
+    status, figures = simulate(tmp_path, section, bench, stub, **RAMP)
     assert status != 0
     assert not figures
