@@ -62,16 +62,20 @@ def test_flavour_layers():
     layout = new_layout()
     lvt, _ = mos.mos(layout, "n", 2.0, 0.15, ["G"], ["S", "D"], flavour="nfet_01v8_lvt")
     pfet, _ = mos.mos(layout, "p", 1.0, 0.15, ["G"], ["S", "D"])
+    plvt, _ = mos.mos(layout, "p", 1.0, 0.35, ["G"], ["S", "D"], flavour="pfet_01v8_lvt")
     assert not region(layout, lvt, "lvtn").is_empty()
     assert region(layout, lvt, "nwell").is_empty()
     assert not region(layout, pfet, "nwell").is_empty()
     assert not region(layout, pfet, "psdm").is_empty()
+    assert region(layout, pfet, "lvtn").is_empty()
+    assert region(layout, plvt, "lvtn").inside(region(layout, plvt, "nwell")).count() == 1
 
 
 @pytest.mark.parametrize("kind, flavour, w, l", [
     ("n", "nfet_01v8_lvt", 0.40, 0.15),
     ("n", "nfet_01v8", 1.0, 0.13),
     ("p", "nfet_01v8", 1.0, 0.15),
+    ("p", "pfet_01v8_lvt", 1.0, 0.30),
 ])
 def test_bad_device_raises(kind, flavour, w, l):
     with pytest.raises(ValueError):

@@ -44,6 +44,7 @@ FLAVOURS = {
     "nfet_01v8":     ("n", 0.42, 0.15),
     "nfet_01v8_lvt": ("n", 0.42, 0.15),
     "pfet_01v8":     ("p", 0.42, 0.15),
+    "pfet_01v8_lvt": ("p", 0.42, 0.35),
 }
 DEFAULT_FLAVOUR = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
@@ -214,7 +215,7 @@ def _draw(cell, layout, kind, flavour, width, length, gates, strips, sides):
     diff = add_box(cell, layout, "diff", 0, 0, diff_right, width)
     implant = "nsdm" if kind == "n" else "psdm"
     add_shape(cell, layout, implant, diff.enlarged(rule("implant"), rule("implant")))
-    if flavour == "nfet_01v8_lvt":
+    if flavour.endswith("_lvt"):
         add_shape(cell, layout, "lvtn", diff.enlarged(rule("lvtn_gate"), rule("lvtn_gate")))
 
     # contact tracks beside and beyond the diffusion
