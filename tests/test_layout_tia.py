@@ -1,19 +1,23 @@
 # ==============================================================================
-# tests/test_layout_tia.py        tia_core GDS from the committed sizes
+# tests/test_layout_tia.py        tia and tia_core GDS from the committed sizes
 # ==============================================================================
 
 import copy
+import json
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from wenrix.layout import tia_core
+from test_layout_rail import labelled
+from wenrix import cli
+from wenrix.layout import tia, tia_core
 from wenrix.layout.tech import LAYERS, PIN
 from wenrix.netlist import load_sizing
 
 SIZING = Path(__file__).resolve().parents[1] / "views" / "tia" / "sizing.json"
 PORTS = ["VDDA", "VDD", "VSS", "IN", "OUTP", "OUTN", "G1", "G0"]
+TOP_PORTS = ["VDD", "VSS", "IN", "G1", "G0", "IREF", "OUTP", "OUTN"]
 
 
 @pytest.fixture(scope="module")
@@ -37,20 +41,7 @@ def test_top_cell(written):
 
 def test_every_port_is_labelled_on_metal(written):
     _, layout = written
-    top = layout.top_cell()
-    found = {}
-    for metal, (number, purpose) in PIN.items():
-        texts = layout.find_layer(number, purpose)
-        drawn = layout.find_layer(*LAYERS[metal])
-        if texts is None or drawn is None:
-            continue
-        shapes = db.Region(top.shapes(drawn))
-        for shape in top.shapes(texts).each():
-            if shape.is_text():
-                spot = db.Box(shape.text.trans.disp.to_p(), shape.text.trans.disp.to_p()).enlarged(1, 1)
-                if not (shapes & db.Region(spot)).is_empty():
-                    found.setdefault(shape.text.string, metal)
-    assert sorted(found) == sorted(PORTS)
+    assert sorted(labelled(layout, layout.top_cell())) == sorted(PORTS)
 
 
 def test_builds_are_identical(sizing, written, tmp_path):
@@ -87,3 +78,105 @@ def test_switch_rings_reach_decoder_vss_on_met1(written):
     net = merged.interacting(ground)
     assert rings and not ground.is_empty()
     assert all(net.interacting(db.Region(ring)).count() for ring in rings)
+
+
+# ------------------------------------------------------------------------------
+# Top cell tia
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def block(sizing, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("block")
+    paths = tia.write_gds(sizing, folder / "tia.gds")
+    layouts = {}
+    for path in paths:
+        layout = db.Layout()
+        layout.read(str(path))
+        layouts[path.name] = layout
+    return folder, paths, layouts
+
+
+def test_three_files_each_with_its_own_top(block):
+    folder, paths, layouts = block
+    assert sorted(path.name for path in folder.iterdir()) == ["tia.gds", "tia_core.gds", "tia_rail.gds"]
+    for name, layout in layouts.items():
+        assert [cell.name for cell in layout.top_cells()] == [name[:-4]]
+        assert not any(cell.is_ghost_cell() for cell in layout.each_cell())
+
+
+def test_top_places_core_and_rail_apart(block):
+    _, _, layouts = block
+    layout = layouts["tia.gds"]
+    top = layout.top_cell()
+    placed = {inst.cell.name: inst.bbox() for inst in top.each_inst()}
+    assert sorted(placed) == ["tia_core", "tia_rail"]
+    assert not placed["tia_core"].overlaps(placed["tia_rail"])
+
+
+def test_top_ports_are_labelled_on_metal(block):
+    _, _, layouts = block
+    layout = layouts["tia.gds"]
+    assert sorted(labelled(layout, layout.top_cell())) == sorted(TOP_PORTS)
+
+
+def test_core_in_the_top_equals_its_own_file(block):
+    _, _, layouts = block
+    for name in ("tia_core", "tia_rail"):
+        own = layouts[f"{name}.gds"]
+        placed = layouts["tia.gds"].cell(name)
+        for metal in ("met1", "met4"):
+            mine = db.Region(own.top_cell().begin_shapes_rec(own.find_layer(*LAYERS[metal])))
+            theirs = db.Region(placed.begin_shapes_rec(layouts["tia.gds"].find_layer(*LAYERS[metal])))
+            assert (mine ^ theirs).is_empty()
+
+
+def test_fb_meets_vdda_only_over_the_core(block):
+    _, _, layouts = block
+    layout = layouts["tia.gds"]
+    top = layout.top_cell()
+    shift = next(inst.trans for inst in top.each_inst() if inst.cell.name == "tia_rail")
+    pins = layout.find_layer(*PIN["met4"])
+    points = {shape.text.string: shift * shape.text.trans.disp.to_p()
+              for shape in layout.cell("tia_rail").shapes(pins).each() if shape.is_text()}
+    met4 = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["met4"]))).merged()
+    outside = (met4 - db.Region(layout.cell("tia_core").bbox())).merged()
+
+    def reach(region, net):
+        return region.interacting(db.Region(db.Box(points[net], points[net]).enlarged(1, 1)))
+
+    assert not reach(met4, "FB").is_empty()
+    assert (reach(met4, "FB") ^ reach(met4, "VDDA")).is_empty()
+    assert (reach(outside, "FB") & reach(outside, "VDDA")).is_empty()
+
+
+def test_bad_rail_sizing_writes_nothing(sizing, tmp_path):
+    bad = copy.deepcopy(sizing)
+    bad["rail"]["miller"]["w"] = 31.0
+    with pytest.raises(ValueError):
+        tia.write_gds(bad, tmp_path / "tia.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_top_file_named_as_a_cell_file_is_refused(sizing, tmp_path):
+    with pytest.raises(ValueError):
+        tia.write_gds(sizing, tmp_path / "tia_rail.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_layout_command_writes_the_three_files(capsys, tmp_path):
+    status = cli.main(["layout", "tia", "--sizing", str(SIZING), "--out", str(tmp_path / "gds" / "tia.gds")])
+    assert status == 0
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["tia.gds", "tia_core.gds", "tia_rail.gds"]
+    assert capsys.readouterr().out.count("wrote ") == 3
+
+
+def test_layout_command_refuses_a_bad_rail_in_one_line(capsys, sizing, tmp_path):
+    bad = copy.deepcopy(sizing)
+    bad["rail"]["pass"]["model"] = "sky130_fd_pr__nfet_01v8"
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(bad))
+    status = cli.main(["layout", "tia", "--sizing", str(path), "--out", str(tmp_path / "gds" / "tia.gds")])
+    error = capsys.readouterr().err
+    assert status == 2
+    assert error.count("\n") == 1 and "rail.pass.model" in error
+    assert not (tmp_path / "gds").exists()

@@ -52,12 +52,12 @@ def command_bound(args):
 
 
 def command_layout(args):
-    from wenrix.layout import tia_core
+    from wenrix.layout import tia
     from wenrix.netlist import load_sizing
 
     sizing = load_sizing(Path(args.sizing))
-    tia_core.write_gds(sizing, Path(args.out))
-    print(f"wrote {args.out}")
+    for path in tia.write_gds(sizing, Path(args.out)):
+        print(f"wrote {path}")
     return 0
 
 
@@ -140,7 +140,8 @@ def parser():
 
     layout = command(commands, "layout", "draw a block's GDS from its sizes", command_layout, block=True)
     layout.add_argument("--sizing", default="views/tia/sizing.json")
-    layout.add_argument("--out", default="build/gds/tia_core.gds")
+    layout.add_argument("--out", default="build/gds/tia.gds",
+                        help="the top cell's GDS; tia_core.gds and tia_rail.gds go beside it")
 
     lut = command(commands, "lut", "sweep the kit's devices into tables", command_lut)
     lut.add_argument("--corner", default="tt,ss,ff")
