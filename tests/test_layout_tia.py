@@ -97,7 +97,7 @@ def block(sizing, tmp_path_factory):
 
 
 def test_three_files_each_with_its_own_top(block):
-    folder, paths, layouts = block
+    folder, _, layouts = block
     assert sorted(path.name for path in folder.iterdir()) == ["tia.gds", "tia_core.gds", "tia_rail.gds"]
     for name, layout in layouts.items():
         assert [cell.name for cell in layout.top_cells()] == [name[:-4]]

@@ -54,6 +54,7 @@ STACK_HEIGHT  = 1000    # via stacks on the resistor heads
 VIA           = 150
 VIA_METAL     = 130     # half width of a strip's met1 column
 VIA_END       = 85      # met1 beyond the last via of a column
+STRIP_LAP     = 200     # column over the strip's own met1
 TRACK_MARGIN  = 75      # via inside its met2 track
 
 
@@ -208,8 +209,8 @@ def via_column(cell, x, low, high):
 def draw_row(layout, row):
     """A row of diffusions with their gate pads below. Every strip rises in met1
     to a met2 track of its net above the row, every gate pad drops to a track of
-    its net below, and the tap lies under all. Returns the cell, the tracks as
-    [(net, met2 box)], each ending at the row's right edge, and the row's well."""
+    its net below, and the tap lies under all. Returns the cell and the tracks
+    as [(net, met2 box)], each ending at the row's right edge."""
     cell = layout.create_cell(f"rail_{row.name}")
     gate_offset = mos.rule("pc_ndiff") if row.kind == "n" else mos.rule("pc_pdiff")
     lift = gate_offset - mos.rule("m1_mcon") - mos.rule("m1_space")
@@ -252,8 +253,8 @@ def draw_row(layout, row):
     reach = {}
     for net, centre, top in strips:
         low, high = levels["strip", net]
-        cut_low, cut_high = via_column(cell, centre, low + TRACK_MARGIN, high - TRACK_MARGIN)
-        rect(cell, "met1", centre - VIA_METAL, top - 200, centre + VIA_METAL, cut_high + VIA_END)
+        _, cut_high = via_column(cell, centre, low + TRACK_MARGIN, high - TRACK_MARGIN)
+        rect(cell, "met1", centre - VIA_METAL, top - STRIP_LAP, centre + VIA_METAL, cut_high + VIA_END)
         reach[("strip", net)] = min(reach.get(("strip", net), centre), centre)
     for net, pad in pads:
         centre = grid(pad.center().x)
@@ -286,7 +287,7 @@ def draw_row(layout, row):
 
 
 # ------------------------------------------------------------------------------
-# Capacitor column
+# Capacitors
 # ------------------------------------------------------------------------------
 
 def decoupling_cell(layout, sizing):

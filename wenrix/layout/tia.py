@@ -9,10 +9,9 @@ from pathlib import Path
 import klayout.db as db
 
 from wenrix.layout import rail, route, tia_core
-from wenrix.layout.tech import LAYERS, PIN, layer, new_layout
+from wenrix.layout.tech import PIN, layer, new_layout
 
 TOP = "tia"
-PORTS = ("VDD", "VSS", "IN", "G1", "G0", "IREF", "OUTP", "OUTN")
 CORE_PINS = ("IN", "OUTP", "OUTN", "G1", "G0")
 METALS = ("met1", "met2", "met3", "met4")
 
