@@ -324,10 +324,11 @@ def environment():
 
 def mos_line(name, drain, gate, source, bulk, model, w, l, fingers=1):
     """One MOS instance; multi-finger devices carry the junctions of the
-    layout's shared strips, as the core does."""
+    layout's shared strips, as the core does, and mult as well as m, since the
+    kit's mismatch divides by sqrt(w l mult)."""
     text = f"{name:<6} {drain:<5} {gate:<5} {source:<5} {bulk:<4} {model} w={number(w)} l={number(l)}"
     if fingers > 1:
-        text += (f" m={fingers} ad={number(w * DIFFUSION_STRIP / 2)} as={number(w * DIFFUSION_STRIP / 2)}"
+        text += (f" m={fingers} mult={fingers} ad={number(w * DIFFUSION_STRIP / 2)} as={number(w * DIFFUSION_STRIP / 2)}"
                  f" pd={number(w + DIFFUSION_STRIP)} ps={number(w + DIFFUSION_STRIP)}")
     return text
 

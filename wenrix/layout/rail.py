@@ -165,9 +165,10 @@ def sections(sizing, width):
             shared("xp", source["model"], source["w"], source["l"], "NP", "VDD",
                    [("NP", source["reference"]), ("VY", source["output"])]),
         ]),
-        ("bias_p", "p", "VY", [device("xbp", core["pfet"]["model"], bias["pfet"], "VB", "VY", "VB")]),
+        ("bias_p", "p", "VY", [device("xbp", core["pfet"]["model"], bias["pfet"], "VB", "VY", "VB",
+                                             bias["pfet"]["fingers"])]),
         ("bias_n", "n", None, [
-            device("xbn", core["nfet"]["model"], bias["nfet"], "VB", "VSS", "VB")
+            device("xbn", core["nfet"]["model"], bias["nfet"], "VB", "VSS", "VB", bias["nfet"]["fingers"])
             + shared("xm", mirror["model"], mirror["w"], mirror["l"], "IREF", "VSS",
                      [("IREF", mirror["input"]), ("NP", mirror["reference"]),
                       ("TAIL", mirror["tail"]), ("PG", mirror["sink"])]),
