@@ -1,6 +1,6 @@
 # wenrix
 
-wenrix sizes, draws and signs off the front end of an optical receiver on SKY130 (sky130_fd_pr). The front end is an inverter-based shunt-feedback transimpedance amplifier (TIA) with a 2-bit switched feedback resistor and a full replica for a pseudo-differential output. The tool sizes the TIA core from a written specification and device tables, turns the sizes into a SPICE schematic and a KLayout layout drawn with its own klayout.db primitives, and proves them after Magic extraction with the project's ngspice benches. It also sizes the bandgap reference that supplies the TIA's bias current, and signs it off on its schematic until it is laid out.
+wenrix sizes, draws and signs off the front end of an optical receiver on SKY130 (sky130_fd_pr). The front end is an inverter-based shunt-feedback transimpedance amplifier (TIA) with a 2-bit switched feedback resistor, a full replica for a pseudo-differential output and a regulated inverter rail, all in the block `tia`, which takes only VDD and a bias current IREF. The tool sizes the TIA core and its rail from a written specification and device tables, turns the sizes into SPICE schematics and a KLayout layout drawn with its own klayout.db primitives, and proves them after Magic extraction with the project's ngspice benches. It also sizes the bandgap reference that supplies the TIA's bias current, and signs it off on its schematic until it is laid out.
 
 ## 1 Commands
 
@@ -23,14 +23,14 @@ The make targets are listed below.
 | bound | `wenrix bound --cin 104f --bw 1.2G`, the transimpedance limit and optimum R_F |
 | size | `wenrix size tia --spec specs/tia.toml`, which writes views/tia/sizing.json, the sizes with their predictions, and `wenrix size bandgap --spec specs/bgr.toml`, which writes views/bgr/sizing.json with the bandgap's schematic and IREF stand-in beside it |
 | resize | the same sizings into build/views/, which the sign-offs compare with the committed files |
-| schematic | renders build/views/tia_core.spice from views/tia/sizing.json |
-| layout | draws build/gds/tia_core.gds from views/tia/sizing.json |
+| schematic | renders build/views/tia.spice, tia_core.spice and tia_rail.spice from views/tia/sizing.json |
+| layout | draws build/gds/tia.gds, with tia_core.gds and tia_rail.gds beside it, from views/tia/sizing.json |
 | signoff | resize, layout and schematic, then `wenrix signoff tia` and `wenrix signoff bgr`, which run `signoff run signoff/tia.toml` and `signoff run signoff/bgr.toml` |
 | check | install, lut, bound, resize, layout, schematic, both sign-off runs, the pending list, then pytest; a pytest run that collects no test fails |
 
 ## 2 Sign-off
 
-The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml. signoff/bgr.toml does the same for the bandgap against signoff/bgr.limits.toml and its own rows, on the schematic, since the bandgap has no layout in the first release. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
+The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml and the project's own rows in signoff/tia.toml. The TIA benches supply VDD only, feed IREF from a stand-in that follows the bandgap's law (views/bgr/iref_law.spice) and draw the bandgap's 0.1 mA budget from VDD. signoff/bgr.toml does the same for the bandgap against signoff/bgr.limits.toml and its own rows, on the schematic, since the bandgap has no layout in the first release. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
 
 ## 3 Files
 
@@ -38,12 +38,12 @@ The repository holds the sources below. Nothing in build/ is committed.
 
 | Path | Holds |
 |---|---|
-| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the model), size (the search), bandgap (the bandgap sizing), simulate, prediction, netlist, layout/ |
+| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the core's model), rail (the rail's model), size (the search), bandgap (the bandgap sizing), simulate, prediction, netlist, layout/ |
 | wenrix/templates/ | jinja2 templates of the schematics and the IREF stand-in |
 | specs/ | tia.toml, the TIA's sizing input (margins, grid, rail, IREF law, parts and wiring allowance), and bgr.toml, the bandgap's |
-| views/tia/ | sizing.json (the sizes and predictions, written by `wenrix size tia`) and tia_core.spice, rendered from it |
+| views/tia/ | sizing.json (the sizes and predictions, written by `wenrix size tia`) and the schematics tia.spice, tia_core.spice and tia_rail.spice, rendered from it |
 | views/bgr/ | sizing.json, bgr.spice and iref_law.spice, all written by `wenrix size bandgap` |
-| benches/ | ngspice benches of the TIA (ac, noise, steps, tran) and of the bandgap (bgr_op, temp, psrr, startup, bgr_loop) |
+| benches/ | ngspice benches of the TIA (ac, noise, steps, tran, op, loop), of the bandgap (bgr_op, temp, psrr, startup, bgr_loop) and of the bandgap biasing the TIA (ramp) |
 | signoff/ | tia.toml, bgr.toml, the locked limits copies and the pending list |
-| doc/ | design_review.rst, tia_core.md (datasheet), size_tia.md (sizing method), bgr.md (the bandgap's datasheet and sizing), lut.md (device tables), bound.md (transimpedance limit) |
+| doc/ | design_review.rst, tia.md (the block's datasheet), tia_core.md (the core's datasheet), size_tia.md (sizing method), bgr.md (the bandgap's datasheet and sizing), lut.md (device tables), bound.md (transimpedance limit) |
 | tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for patches |
