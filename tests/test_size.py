@@ -78,8 +78,11 @@ def test_gain_step_row_just_past_two_db(value, holds):
 
 def test_committed_spec_loads():
     spec = size.load_spec(SPEC, root=ROOT)
-    assert {row.name for row in spec.rows} == {"zt_high", "bw", "noise", "peaking", "thd", "idd", "gain_step"}
-    assert spec.rail["vdda"] == 1.75
+    names = {row.name for row in spec.rows}
+    assert {"zt_high", "bw", "noise", "peaking", "thd", "idd", "gain_step"} <= names
+    assert {"idd_iref", "bw_iref", "thd_iref"} <= names | set(spec.spare)
+    assert spec.rail["mode"] == "regulated"
+    assert spec.reported == (1.0, 0.9, 1.1)
     assert len(spec.conditions) == 9
 
 
@@ -88,8 +91,6 @@ def test_committed_spec_loads():
     ({"candidates": "candidates = 0"}, "candidates"),
     ({"thd": "thd_typo = {add = 1.0}"}, "thd"),
     ({"zt_high": "zt_high = {more = 1.5}"}, "zt_high"),
-    ({"mode": 'mode = "regulated"'}, "regulated"),
-    ({"vdda": "vdda = -1.75"}, "rail.vdda"),
     ({"nfet_fingers": "nfet_fingers = []"}, "nfet_fingers"),
     ({"c_in": "c_in = \"16f\""}, "c_in"),
 ])
@@ -97,6 +98,45 @@ def test_partial_or_bad_spec_is_refused(tmp_path, changes, message):
     path = write_spec(tmp_path, spec_text(**changes))
     with pytest.raises(size.SizeError, match=message):
         size.load_spec(path, root=ROOT)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"mode": 'mode = "fixed"'}, "rail.mode"),
+    ({"n": "n = []"}, "rail.n"),
+    ({"n": 'n = [6, "8"]'}, "rail.n"),
+    ({"regulating_mv": "regulating_mv = -200"}, "rail.regulating_mv"),
+    ({"bandgap_ma": "bandgap_ma_typo = 0.1"}, "bandgap_ma"),
+    ({"drop_mv": 'drop_mv = "20 mV"'}, "rail.pass.drop_mv"),
+    ({"drop_corner": 'drop_corner = "sf"'}, "drop_corner"),
+    ({"drop_temp": 'drop_temp = "cold"'}, "rail.pass.drop_temp"),
+    ({"sink": "sink = 1.5"}, "rail.mirror.sink"),
+    ({"output": "output = 0"}, "rail.source.output"),
+    ({"[rail.keeper]": "[rail.keep]"}, "keep"),
+    ({"cap": "cap = {w = 5.0, l = 5.0}"}, "rail.filter.cap"),
+    ({"ohm": "ohm = {value = 5000}"}, "rail.zero.ohm"),
+    ({"mim": "mim = [30.0, 30.0, 4]"}, "rail.decoupling.mim"),
+])
+def test_bad_rail_entry_is_refused_in_one_line(tmp_path, changes, message):
+    path = write_spec(tmp_path, spec_text(**changes))
+    with pytest.raises(size.SizeError, match=message) as error:
+        size.load_spec(path, root=ROOT)
+    assert "\n" not in str(error.value)
+
+
+def test_rail_without_its_section_is_refused(tmp_path):
+    text = spec_text()
+    start = text.index("[rail]")
+    text = text[:start] + text[text.index("# IREF = ratio"):]
+    for table in ("mirror", "source", "pass", "filter", "pair", "load", "stage2", "miller", "zero", "keeper",
+                  "decoupling"):
+        assert f"[rail.{table}]" not in text
+    with pytest.raises(size.SizeError, match=r"\[rail\] is missing"):
+        size.load_spec(write_spec(tmp_path, text), root=ROOT)
+
+
+def test_another_kit_is_refused():
+    with pytest.raises(size.SizeError, match="nokit"):
+        size.load_spec(SPEC, kit_name="nokit", root=ROOT)
 
 
 def test_garbled_spec_is_refused(tmp_path):
@@ -138,7 +178,7 @@ def plain_steps():
     rows = [replace(row, margin={"add": 0.0}) if row.name == "gain_step" else row for row in search.spec.rows]
     search.spec = replace(search.spec, rows=rows)
     core = search.blank(0.15, 8, 8)
-    return search, core, search.biases(core)
+    return search, core, search.biases(core, search.sizes(core, 12))
 
 
 @pytest.mark.parametrize("step_db, fails", [(1.98, True), (2.3, False)])
@@ -151,6 +191,100 @@ def test_gain_step_just_past_its_limit(plain_steps, step_db, fails):
     print(f"steps of {step_db} dB at tt 27 C: least step {value:.3f} dB at {size.describe(point)}")
     assert (value < 2.0) is fails
     assert gain_step.holds(value) is not fails
+
+
+# ------------------------------------------------------------------------------
+# Rows at IREF 0.9 and 1.1 times the law
+# ------------------------------------------------------------------------------
+
+IREF_ROWS = """
+[[spec]]
+name   = "idd_iref"
+figure = "op.idd_ma"
+max    = 6.0
+unit   = "mA"
+at     = {gain = [0, 1, 2, 3], temp = [-40, 27, 125], iref_k = [0.9, 1.1]}
+
+[[spec]]
+name   = "bw_iref"
+figure = "ac.bw_ghz"
+min    = 1.0
+unit   = "GHz"
+at     = {gain = [0, 1, 2, 3], temp = [-40, 27, 125], iref_k = [0.9, 1.1]}
+
+[[spec]]
+name   = "thd_iref"
+figure = "tran.thd_pct"
+max    = 5.0
+unit   = "%"
+at     = {gain = [0], temp = [-40, 27, 125], iref_k = [0.9, 1.1]}
+"""
+
+
+def spec_with_rows(tmp_path, rows):
+    """The committed spec on a copy of the sign-off's rows with more rows added."""
+    own = (ROOT / "signoff/tia.toml").read_text()
+    if "idd_iref" not in own:
+        own += rows
+    (tmp_path / "rows.toml").write_text(own)
+    return write_spec(tmp_path, spec_text(rows=f'rows = "{tmp_path / "rows.toml"}"'))
+
+
+def test_iref_rows_are_read_with_their_scales(tmp_path):
+    spec = size.load_spec(spec_with_rows(tmp_path, IREF_ROWS), root=ROOT)
+    scaled = {row.name: row.scales for row in spec.rows if row.scales != (1.0,)}
+    assert scaled == {"idd_iref": (0.9, 1.1), "bw_iref": (0.9, 1.1), "thd_iref": (0.9, 1.1)}
+    assert spec.spare == ()
+    assert spec.scales == (1.0, 0.9, 1.1)
+
+
+@pytest.mark.parametrize("scales", ["[]", '["high"]', "[0.9, -1.1]"])
+def test_bad_iref_scale_is_refused(tmp_path, scales):
+    rows = IREF_ROWS.replace("iref_k = [0.9, 1.1]}\n\n[[spec]]\nname   = \"bw_iref\"",
+                             f"iref_k = {scales}}}\n\n[[spec]]\nname   = \"bw_iref\"")
+    assert rows != IREF_ROWS
+    with pytest.raises(size.SizeError, match="idd_iref at.iref_k"):
+        size.load_spec(spec_with_rows(tmp_path, rows), root=ROOT)
+
+
+def test_margin_waiting_for_its_row_must_still_be_a_margin(tmp_path):
+    text = spec_text(bw_iref="bw_iref   = {more = 0.1}")
+    spec = size.load_spec(SPEC, root=ROOT)
+    if "bw_iref" in {row.name for row in spec.rows}:
+        pytest.skip("the sign-off holds bw_iref, so the committed margin is a row's")
+    with pytest.raises(size.SizeError, match="margin of bw_iref"):
+        size.load_spec(write_spec(tmp_path, text), root=ROOT)
+
+
+def test_iref_rows_are_judged_at_their_scales(tmp_path):
+    spec = size.load_spec(spec_with_rows(tmp_path, IREF_ROWS), root=ROOT)
+    search = size.Search(spec, log=lambda line: None)
+    core = search.blank(0.15, 8, 8)
+    biases = search.biases(core, search.sizes(core, 12))
+    assert {key[2] for key in biases} == {1.0, 0.9, 1.1}
+    evaluation = search.evaluation(core, biases)
+    [idd, idd_iref] = [[row for row in spec.rows if row.name == name][0] for name in ("idd", "idd_iref")]
+    points = {point[3] for point, _ in evaluation.row_values(idd_iref)}
+    assert points == {0.9, 1.1}
+    # More IREF draws more current, so the high scale is the worst of idd_iref.
+    point, high = evaluation.worst(idd_iref)
+    assert point[3] == 1.1
+    assert high > evaluation.worst(idd)[1]
+    assert size.describe(point).endswith("IREF 1.1 x law")
+
+
+def test_check_runs_take_the_scale_of_the_worst_point():
+    rows = [size.Row(name="bw_iref", figure="ac.bw_ghz", bound=1.0, upper=False, margin={"part": 0.1},
+                     corners=("ss",), temps=(-40.0,), gains=(3,), scales=(0.9, 1.1)),
+            size.Row(name="idd_iref", figure="op.idd_ma", bound=6.0, upper=True, margin={"part": 0.0},
+                     corners=("ff",), temps=(125.0,), gains=(0,), scales=(0.9, 1.1))]
+    spec = type("Spec", (), {"rows": rows})()
+    candidate = size.Candidate(design=None, current=0.0, step_db=3.0,
+                               worst={"bw_iref": (("ss", -40.0, 3, 0.9), 1.2),
+                                      "idd_iref": (("ff", 125.0, 0, 1.1), 1.0)})
+    assert size.check_runs(spec, candidate) == {("ac", "ss", -40.0, 3, 0.9): [rows[0]]}
+    assert size.bench_params(3, 0.9) == {"gain": 3, "iref_k": 0.9}
+    assert size.bench_params(None, 1.0) == {"gain": 3, "iref_k": 1.0}
 
 
 def test_infeasible_spec_names_the_row_and_writes_nothing(tmp_path, capsys):
@@ -188,6 +322,18 @@ def rendered():
 
     sizing = load_sizing(ROOT / "views/tia/sizing.json")
     return render_tia_core(sizing), tia.design_of(sizing)
+
+
+def test_check_netlist_holds_the_three_cells():
+    from wenrix import tia
+    from wenrix.netlist import load_sizing
+
+    sizing = load_sizing(ROOT / "views/tia/sizing.json")
+    spec = size.load_spec(SPEC, root=ROOT)
+    text = size.check_netlist(spec, sizing, tia.design_of(sizing))
+    for cell in ("tia_core", "tia_rail", "tia"):
+        assert text.count(f".subckt {cell} ") == 1 and text.count(f".ends {cell}\n") == 1
+    assert text.index("cwin IN VSS") < text.index(".ends tia_core")
 
 
 def test_allowance_moves_every_gate_behind_its_resistor(rendered):

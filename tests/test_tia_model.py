@@ -3,14 +3,16 @@
 # ==============================================================================
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from wenrix import simulate, size, tia
-from wenrix.netlist import load_sizing, render_tia_core
+from wenrix import rail, simulate, size, tia
+from wenrix.netlist import load_sizing, render_tia, render_tia_core, render_tia_rail
 
 ROOT   = Path(__file__).resolve().parents[1]
 SPEC   = ROOT / "specs/tia.toml"
@@ -22,11 +24,27 @@ POINT  = ("tt", 27.0)
 PEAKING_FLOOR = 0.02     # dB
 
 
+def ideal_rail(bench):
+    """VDDA of a bench that feeds tia_core from an ideal source, or None for
+    one that drives the block from VDD."""
+    found = re.search(r"^VDDA\s+VDDA\s+0\s+(\S+)\s*$", Path(bench).read_text(), re.M)
+    return float(found.group(1)) if found else None
+
+
 @pytest.fixture(scope="module")
 def model():
+    """The model at the rail's VDDA, or at the benches' ideal VDDA while
+    they still feed tia_core alone."""
     spec = size.load_spec(SPEC, root=ROOT)
-    condition = size.conditions(spec)[POINT]
-    design = tia.design_of(load_sizing(SIZING))
+    sizing = load_sizing(SIZING)
+    design = tia.design_of(sizing)
+    search = size.Search(spec, log=lambda line: None)
+    condition = search.railed(design, rail.sizes_of(sizing), (1.0,))[(*POINT, 1.0)]
+    fixed = {ideal_rail(ROOT / size.BENCHES[bench]) for bench in ("ac", "noise", "tran")}
+    assert len(fixed) == 1, "the benches feed VDDA in different ways"
+    vdda = fixed.pop()
+    if vdda is not None:
+        condition = replace(condition, vdda=vdda, rail="fixed")
     return spec, condition, design, tia.Bias(condition, design)
 
 
@@ -35,14 +53,15 @@ def schematic(model, tmp_path_factory):
     """ac at every code, noise at code 3 and tran at code 0 on the bare schematic."""
     spec, condition, _, _ = model
     folder = tmp_path_factory.mktemp("schematic")
-    netlist = render_tia_core(load_sizing(SIZING))
+    sizing = load_sizing(SIZING)
+    netlist = "\n".join((render_tia_core(sizing), render_tia_rail(sizing), render_tia(sizing)))
     corner = spec.corners[POINT[0]]
     runs = [("ac", code) for code in size.CODES] + [("noise", 3), ("tran", 0)]
 
     def one(run):
         bench, code = run
         text = simulate.deck(spec.kit, POINT[0], POINT[1], corner["vdd"], corner["params"], netlist,
-                             ROOT / size.BENCHES[bench], {"gain": code})
+                             ROOT / size.BENCHES[bench], size.bench_params(code, 1.0))
         return simulate.run(text, folder / f"{bench}{code}")
 
     with ThreadPoolExecutor(max_workers=3) as pool:

@@ -10,14 +10,15 @@ import re
 import shutil
 import tempfile
 import tomllib
+from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from wenrix import kits, simulate, tia
-from wenrix.netlist import render_tia_core, write_atomic
+from wenrix import kits, rail, simulate, tia
+from wenrix.netlist import render_tia, render_tia_core, render_tia_rail, write_atomic
 from wenrix.tables import TableError, open_tables
 
 GENERATOR = "wenrix size tia (wenrix/size.py)"
@@ -39,7 +40,6 @@ BENCHES = {"ac": "benches/ac.sp", "noise": "benches/noise.sp", "steps": "benches
 
 SPEC_KEYS = {
     "top":     {"limits", "rows", "tables", "margins", "rail", "iref", "grid", "parts", "wiring"},
-    "rail":    {"mode", "vdda", "headroom", "bias_ma"},
     "iref":    {"tt27_ua", "ratio", "resistor"},
     "grid":    {"l", "nfet_fingers", "pfet_fingers", "gain_step_db", "rf3_step", "leg_step",
                 "segment_max", "switch_fingers", "switch_share", "cf_side", "candidates"},
@@ -54,6 +54,38 @@ TIA_PARAMS = ("cpd_pad", "cpd_j", "rpd_s", "cload", "ipp_thd", "f_thd", "f_mid",
 
 # R_F3 and leg lengths are searched within these bounds, um
 LENGTH_RANGE = (0.5, 200.0)
+
+# [rail] of the spec: "number" is positive, "count" a positive whole number,
+# "counts" and "numbers" non-empty lists of them, "temp" any number
+DEVICE = {"model": "text", "w": "number", "l": "number", "fingers": "count"}
+RAIL_KEYS = {
+    "mode":          "text",
+    "n":             "counts",
+    "regulating_mv": "number",
+    "regulating_k":  "number",
+    "iref_k":        "numbers",
+    "bias_grid":     "number",
+    "bandgap_ma":    "number",
+    "bench_vdda":    "number",
+    "mirror":        {"model": "text", "w": "number", "l": "number", "input": "count", "reference": "count",
+                      "tail": "count", "sink": "count"},
+    "source":        {"model": "text", "w": "number", "l": "number", "reference": "count", "output": "count"},
+    "pass":          {"model": "text", "w": "number", "l": "number", "drop_mv": "number",
+                      "drop_corner": "text", "drop_temp": "temp", "most_fingers": "count"},
+    "filter":        {"resistor": {"w": "number", "l": "number"},
+                      "cap": {"w": "number", "l": "number", "fingers": "count"}},
+    "pair":          DEVICE,
+    "load":          DEVICE,
+    "stage2":        DEVICE,
+    "miller":        {"w": "number", "l": "number"},
+    "zero":          {"ohm": "number"},
+    "keeper":        {"w": "number", "l": "number"},
+    "decoupling":    {"mim": {"w": "number", "l": "number", "count": "count"},
+                      "mos": {"w": "number", "l": "number", "fingers": "count"}},
+}
+
+# least drawn width of the bias inverter's devices, um
+MIN_WIDTH = 0.42
 
 
 class SizeError(ValueError):
@@ -75,6 +107,7 @@ class Row:
     temps: tuple
     gains: tuple
     unit: str = ""
+    scales: tuple = (1.0,)     # IREF as a share of the law
 
     @property
     def bench(self):
@@ -116,6 +149,7 @@ class Spec:
     grid: dict
     parts: dict
     allowance: tia.Allowance
+    spare: tuple = ()          # margins of rows that no file holds yet
 
     @property
     def conditions(self):
@@ -125,6 +159,18 @@ class Spec:
             temps = sorted({temp for row in self.rows if corner in row.corners for temp in row.temps})
             points += [(corner, temp) for temp in temps]
         return points
+
+    @property
+    def scales(self):
+        """IREF scales that a row asks for, the law's own first."""
+        return tuple(sorted({1.0} | {scale for row in self.rows for scale in row.scales},
+                            key=lambda scale: (scale != 1.0, scale)))
+
+    @property
+    def reported(self):
+        """IREF scales at which the rail is predicted."""
+        return tuple(sorted({*self.scales, *self.rail["iref_k"], self.rail["regulating_k"]},
+                            key=lambda scale: (scale != 1.0, scale)))
 
 
 def read_toml(path, label):
@@ -150,6 +196,41 @@ def section(data, key, path, keys=None):
         raise SizeError(f"{path}: [{key}] has unknown keys {', '.join(sorted(unknown))}")
     if missing:
         raise SizeError(f"{path}: [{key}] lacks {', '.join(sorted(missing))}")
+    return value
+
+
+def checked(value, keys, label, path):
+    """A table of the spec against its key map, nested tables included."""
+    if value is None:
+        raise SizeError(f"{path}: [{label}] is missing")
+    if not isinstance(value, dict):
+        raise SizeError(f"{path}: {label} must be a table, not {value!r}")
+    unknown = set(value) - set(keys)
+    missing = set(keys) - set(value)
+    if unknown:
+        raise SizeError(f"{path}: [{label}] has unknown keys {', '.join(sorted(unknown))}")
+    if missing:
+        raise SizeError(f"{path}: [{label}] lacks {', '.join(sorted(missing))}")
+    for key, kind in keys.items():
+        name = f"{label}.{key}"
+        item = value[key]
+        if isinstance(kind, dict):
+            checked(item, kind, name, path)
+        elif kind == "text":
+            if not isinstance(item, str) or not item:
+                raise SizeError(f"{path}: {name} must be a name, not {item!r}")
+        elif kind == "count":
+            if isinstance(item, bool) or not isinstance(item, int) or item < 1:
+                raise SizeError(f"{path}: {name} must be a positive whole number, not {item!r}")
+        elif kind == "counts":
+            numbers(item, name, path, whole=True)
+        elif kind == "numbers":
+            numbers(item, name, path)
+        elif kind == "temp":
+            if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+                raise SizeError(f"{path}: {name} must be a number, not {item!r}")
+        else:
+            number(item, name, path)
     return value
 
 
@@ -239,21 +320,30 @@ def load_spec(path, kit_name="sky130", root=None):
         temps = tuple(float(temp) for temp in at.get("temp", []))
         if not temps:
             temps = tuple(sorted({corners[corner]["temp"] for corner in row_corners}))
+        scales = (1.0,)
+        if "iref_k" in at:
+            scales = tuple(numbers(at["iref_k"], f"row {name} at.iref_k", rows_path))
         rows.append(Row(name=name, figure=figure, bound=float(entry.get("min", entry.get("max"))),
                         upper="max" in entry, margin=dict(margin), corners=row_corners, temps=temps,
-                        gains=tuple(int(gain) for gain in at.get("gain", [])), unit=entry.get("unit", "")))
-    extra = set(margins) - {row.name for row in rows}
-    if extra:
-        raise SizeError(f"{path}: [margins] names rows that no limits file holds: {', '.join(sorted(extra))}")
+                        gains=tuple(int(gain) for gain in at.get("gain", [])), unit=entry.get("unit", ""),
+                        scales=scales))
+    # A margin may wait for its row, which the sign-off adds with its bench.
+    spare = tuple(sorted(set(margins) - {row.name for row in rows}))
+    for name in spare:
+        margin = margins[name]
+        if not isinstance(margin, dict) or len(margin) != 1 or next(iter(margin)) not in ("add", "part"):
+            raise SizeError(f"{path}: margin of {name} must be {{add = x}} or {{part = x}}")
+        number(next(iter(margin.values())), f"margin of {name}", path, positive=False)
     if not rows:
         raise SizeError(f"{path}: the limits hold no binding row")
 
     # rail, iref, grid, parts, wiring
-    rail = section(data, "rail", path)
-    if rail["mode"] != "fixed":
-        raise SizeError(f"{path}: rail mode {rail['mode']!r} is not built yet; use \"fixed\"")
-    for key in ("vdda", "headroom", "bias_ma"):
-        number(rail[key], f"rail.{key}", path, positive=key == "vdda")
+    rail = checked(data.get("rail"), RAIL_KEYS, "rail", path)
+    if rail["mode"] != "regulated":
+        raise SizeError(f"{path}: rail.mode must be \"regulated\", not {rail['mode']!r}")
+    drop_corner = rail["pass"]["drop_corner"]
+    if drop_corner not in corners:
+        raise SizeError(f"{path}: rail.pass.drop_corner {drop_corner!r} is no corner of {limits_path}")
     iref = section(data, "iref", path)
     number(iref["tt27_ua"], "iref.tt27_ua", path)
     number(iref["ratio"], "iref.ratio", path)
@@ -274,17 +364,12 @@ def load_spec(path, kit_name="sky130", root=None):
     allowance = tia.Allowance(**{key: number(value, f"wiring.{key}", path, positive=False)
                                  for key, value in wiring.items()})
     return Spec(path=path, kit=kit_name, tables=root / data["tables"], corners=corners, rows=rows,
-                rail=rail, iref=iref, grid=grid, parts=parts, allowance=allowance)
+                rail=rail, iref=iref, grid=grid, parts=parts, allowance=allowance, spare=spare)
 
 
 # ------------------------------------------------------------------------------
 # Conditions
 # ------------------------------------------------------------------------------
-
-def rail(spec, corner, temp):
-    """VDDA and the rail's state; the regulated states come with the regulator."""
-    return spec.rail["vdda"], "fixed"
-
 
 def law_length(iref, reference):
     """Body length (um) of the law's R1 at the tables' width: the one that
@@ -312,21 +397,69 @@ def iref_law(spec, tables, reference):
     return law_current(spec.iref, tables, law_length(spec.iref, reference))
 
 
+def open_condition(spec, corner, temp, reference):
+    """One corner and temperature before the rail is solved: VDDA stands at VDD."""
+    tables = open_tables(spec.tables, spec.kit, corner, temp)
+    entry = spec.corners[corner]
+    params = dict(entry["params"], iref_ua=iref_law(spec, tables, reference))
+    return tia.Condition(corner=corner, temp=temp, tables=tables, vdd=entry["vdd"], vdda=entry["vdd"],
+                         rail="open", params=params)
+
+
 def conditions(spec):
-    result = {}
+    """Every corner and temperature of the rows, before the rail is solved."""
     try:
         reference = open_tables(spec.tables, spec.kit, "tt", 27.0)
-        for corner, temp in spec.conditions:
-            tables = open_tables(spec.tables, spec.kit, corner, temp)
-            vdda, state = rail(spec, corner, temp)
-            entry = spec.corners[corner]
-            params = dict(entry["params"], iref_ua=iref_law(spec, tables, reference))
-            result[(corner, temp)] = tia.Condition(corner=corner, temp=temp, tables=tables,
-                                                   vdd=entry["vdd"], vdda=vdda, rail=state,
-                                                   params=params)
+        return {(corner, temp): open_condition(spec, corner, temp, reference) for corner, temp in spec.conditions}
     except TableError as error:
         raise SizeError(str(error)) from None
-    return result
+
+
+def rail_parts(spec):
+    """Mirror, source and pass device of the spec; N, the bias inverter and
+    the pass fingers follow from the core."""
+    entry = spec.rail
+    mirror, source, device = entry["mirror"], entry["source"], entry["pass"]
+    return rail.Sizes(
+        n=0,
+        mirror=rail.Mirror(model=mirror["model"], w=mirror["w"], l=mirror["l"], input=mirror["input"],
+                           reference=mirror["reference"], tail=mirror["tail"], sink=mirror["sink"]),
+        source=rail.Source(model=source["model"], w=source["w"], l=source["l"], reference=source["reference"],
+                           output=source["output"]),
+        bias=rail.Inverter(l=0.0, wn=0.0, wp=0.0),
+        pass_device=rail.Pass(model=device["model"], w=device["w"], l=device["l"],
+                              fingers=device["most_fingers"]))
+
+
+def on_grid(tables, parts):
+    """The modelled rail devices sit on the tables' lengths, where the kit's
+    threshold is read and not blended."""
+    for label, part in (("mirror", parts.mirror), ("source", parts.source), ("pass", parts.pass_device)):
+        device = tables.device(part.model)
+        if not np.any(np.isclose(device.l, part.l, rtol=0, atol=1e-9)):
+            lengths = ", ".join(f"{length:g}" for length in device.l)
+            raise SizeError(f"rail.{label}.l = {part.l:g} um is not a length of the {device.name} "
+                            f"tables ({lengths})")
+
+
+def zero_resistor(spec, tables):
+    """Fewest equal segments of the feedback resistor type that give the
+    Miller zero's resistance at tt 27 C, each within segment_max."""
+    fit = tables.resistor(tia.RESISTOR)
+    ohm = spec.rail["zero"]["ohm"]
+    for segments in range(1, 1000):
+        body = (ohm / segments - fit["end"]) * fit["w"] / fit["sheet"]
+        if not body >= LENGTH_RANGE[0]:
+            break
+        if body <= spec.grid["segment_max"]:
+            return {"l": snap(body, spec.grid["leg_step"]), "segments": segments}
+    raise SizeError(f"rail.zero.ohm: {ohm:g} ohm takes no segments of {LENGTH_RANGE[0]:g} to "
+                    f"{spec.grid['segment_max']:g} um")
+
+
+def supply_ma(spec, operating):
+    """Supply current from VDD: both inverters, the rail and the bandgap's budget, mA."""
+    return 1e3 * operating.supply + spec.rail["bandgap_ma"]
 
 
 # ------------------------------------------------------------------------------
@@ -334,19 +467,22 @@ def conditions(spec):
 # ------------------------------------------------------------------------------
 
 class Evaluation:
-    """Model figures of one design, computed once each on demand."""
+    """Model figures of one design, computed once each on demand. The points
+    are (corner, temp, IREF scale), each with its bias on the rail."""
 
-    def __init__(self, spec, design, points, biases):
+    def __init__(self, spec, design, biases):
         self.spec = spec
         self.design = design
-        self.points = points
         self.biases = biases
         self.cache = {}
+
+    def condition(self, key):
+        return self.biases[key].condition
 
     def response(self, key, code):
         name = ("response", key, code)
         if name not in self.cache:
-            condition = self.points[key]
+            condition = self.condition(key)
             frequency = tia.sweep(condition.params["f_mid"])
             zt = tia.transimpedance(condition, self.design, code, frequency, self.spec.allowance,
                                     self.biases[key])
@@ -356,14 +492,14 @@ class Evaluation:
     def midband(self, key, code):
         name = ("midband", key, code)
         if name not in self.cache:
-            condition = self.points[key]
+            condition = self.condition(key)
             zt = tia.transimpedance(condition, self.design, code, np.array([condition.params["f_mid"]]),
                                     self.spec.allowance, self.biases[key])[0]
             self.cache[name] = 20 * math.log10(abs(zt)) if zt.real > 0 else math.nan
         return self.cache[name]
 
     def figure(self, figure, key, code):
-        condition = self.points[key]
+        condition = self.condition(key)
         if figure == "zt_dbohm":
             return self.midband(key, code)
         if figure in ("bw_ghz", "peaking_db"):
@@ -386,7 +522,7 @@ class Evaluation:
             levels = [self.midband(key, code) for code in CODES]
             return min(high - low for low, high in zip(levels, levels[1:]))
         if figure == "idd_ma":
-            return 1e3 * tia.supply_current(condition, self.design, self.biases[key]) + self.spec.rail["bias_ma"]
+            return supply_ma(self.spec, condition.supply)
         raise SizeError(f"no model of {figure}")
 
     def row_values(self, row):
@@ -394,9 +530,11 @@ class Evaluation:
         values = []
         for corner in row.corners:
             for temp in row.temps:
-                for code in (row.gains or (None,)):
-                    point = (corner, temp, code)
-                    values.append((point, self.figure(figure, (corner, temp), code if code is not None else 3)))
+                for scale in row.scales:
+                    for code in (row.gains or (None,)):
+                        point = (corner, temp, code, scale)
+                        value = self.figure(figure, (corner, temp, scale), code if code is not None else 3)
+                        values.append((point, value))
         return values
 
     def worst(self, row):
@@ -407,11 +545,42 @@ class Evaluation:
 # Search
 # ------------------------------------------------------------------------------
 
+class Biases(Mapping):
+    """Dark bias of one core at every (corner, temp, IREF scale), each solved
+    on first use, so the scaled points cost nothing until a row reads them."""
+
+    def __init__(self, search, core, sizes, points):
+        self.search = search
+        self.core = core
+        self.sizes = sizes
+        self.order = tuple(points)
+        self.solved = {}
+
+    def __getitem__(self, key):
+        if key not in self.solved:
+            if key not in self.order:
+                raise KeyError(key)
+            condition = self.search.condition(self.core, self.sizes, key)
+            self.solved[key] = tia.Bias(condition, self.core)
+        return self.solved[key]
+
+    def __iter__(self):
+        return iter(self.order)
+
+    def __len__(self):
+        return len(self.order)
+
+    def solve(self, scale):
+        """Every point at one scale, solved now."""
+        return [self[key] for key in self.order if key[2] == scale]
+
+
 @dataclass
 class Candidate:
     design: tia.Design
-    current: float             # A, both inverters at tt 27 C
+    current: float             # mA from VDD at tt 27 C, the rail and the bandgap's budget included
     step_db: float
+    sizes: rail.Sizes = None
     worst: dict = field(default_factory=dict)      # row -> (point, value)
     failed: str = ""
 
@@ -468,17 +637,32 @@ class Search:
     def __init__(self, spec, log=print):
         self.spec = spec
         self.points = conditions(spec)
-        self.reference = ("tt", 27.0)
-        if self.reference not in self.points:
+        self.reference = ("tt", 27.0, 1.0)
+        if self.reference[:2] not in self.points:
             raise SizeError("the rows ask for no tt 27 C point, which the gain map is set at")
         self.log = log
+
+        # rail parts and the point that sizes the pass device
+        self.parts = rail_parts(spec)
+        device = spec.rail["pass"]
+        try:
+            typical = open_tables(spec.tables, spec.kit, "tt", 27.0)
+            on_grid(typical, self.parts)
+            self.zero = zero_resistor(spec, typical)
+            self.drop_point = open_condition(spec, device["drop_corner"], float(device["drop_temp"]), typical)
+        except TableError as error:
+            raise SizeError(str(error)) from None
+        self.passes = {}
+        self.models = {}
+        self.references = {}
 
     def row_of(self, figure):
         return [row for row in self.spec.rows if FIGURES[row.figure] == figure]
 
     def cores(self):
+        """(tt 27 C supply in mA, L, nfet fingers, pfet fingers, N) of every
+        core and N that the rail can bias, in rising order of current."""
         grid = self.spec.grid
-        reference = self.points[self.reference]
         found = []
         for l, nfet, pfet in itertools.product(grid["l"], grid["nfet_fingers"], grid["pfet_fingers"]):
             if nfet % 4 or pfet % 4:
@@ -486,10 +670,19 @@ class Search:
                                 f"not {nfet} and {pfet}")
             design = self.blank(l, nfet, pfet)
             try:
-                current = tia.supply_current(reference, design)
-            except (tia.ModelError, TableError):
+                self.pass_of(design)
+            except (tia.ModelError, TableError) as error:
+                self.log(f"  core {nfet}n/{pfet}p L {l:g}: {error}")
                 continue
-            found.append((current, l, nfet, pfet))
+            for n in self.spec.rail["n"]:
+                try:
+                    sizes = self.sizes(design, n)
+                    if sizes is None:
+                        continue
+                    operating = self.model(design, sizes, self.reference[:2]).solve(1.0)
+                except (tia.ModelError, TableError):
+                    continue
+                found.append((supply_ma(self.spec, operating), l, nfet, pfet, n))
         return sorted(found)
 
     def blank(self, l, nfet, pfet):
@@ -497,11 +690,66 @@ class Search:
         return tia.Design(l=l, nfet_fingers=nfet, pfet_fingers=pfet, rf3=tia.Branch(l=5.0, segments=1),
                           legs=(unit, unit, unit), replica_cap=self.spec.parts["replica_cap"])
 
-    def biases(self, design):
-        return {key: tia.Bias(condition, design) for key, condition in self.points.items()}
+    # --------------------------------------------------------------------------
+    # Rail of one core
+    # --------------------------------------------------------------------------
+
+    def pass_of(self, core):
+        """Pass fingers and drop of a core, at the dark load of the drop point."""
+        key = (core.l, core.nfet_fingers, core.pfet_fingers)
+        if key not in self.passes:
+            device = self.spec.rail["pass"]
+            try:
+                self.passes[key] = rail.pass_fingers(self.drop_point, core, self.parts, device["drop_mv"] / 1e3,
+                                                     device["most_fingers"])
+            except TableError as error:
+                raise tia.ModelError(f"{rail.where(self.drop_point)}: {error}") from None
+        return self.passes[key]
+
+    def sizes(self, core, n):
+        """The rail's sizes for a core and N, or None where the bias inverter
+        would be narrower than the kit draws."""
+        wn, wp = rail.bias_widths(core, n, self.spec.rail["bias_grid"])
+        if min(wn, wp) < MIN_WIDTH:
+            return None
+        fingers, _ = self.pass_of(core)
+        return replace(self.parts, n=n, bias=rail.Inverter(l=core.l, wn=wn, wp=wp),
+                       pass_device=replace(self.parts.pass_device, fingers=fingers))
+
+    def model(self, core, sizes, point):
+        """The rail of a core at one corner and temperature, kept for reuse."""
+        name = (point, core.l, core.nfet_fingers, core.pfet_fingers, sizes)
+        if name not in self.models:
+            condition = self.points[point]
+            spec_rail = self.spec.rail
+            self.models[name] = rail.Model(condition, core, sizes, condition.params["iref_ua"] * 1e-6,
+                                           spec_rail["regulating_mv"] / 1e3, spec_rail["regulating_k"],
+                                           self.references.setdefault(point, {}))
+        return self.models[name]
+
+    def condition(self, core, sizes, key):
+        """One point at one IREF scale, with VDDA and the state of the rail."""
+        corner, temp, scale = key
+        operating = self.model(core, sizes, (corner, temp)).operate(scale)
+        condition = self.points[(corner, temp)]
+        params = dict(condition.params, iref_ua=1e6 * operating.iref)
+        return replace(condition, vdda=operating.vdda, rail=operating.state, params=params, supply=operating)
+
+    def railed(self, core, sizes, scales):
+        """Every point at each IREF scale."""
+        return {(*point, scale): self.condition(core, sizes, (*point, scale))
+                for point in self.points for scale in scales}
+
+    def biases(self, core, sizes):
+        keys = [(*point, scale) for point in self.points for scale in self.spec.scales]
+        return Biases(self, core, sizes, keys)
 
     def evaluation(self, design, biases):
-        return Evaluation(self.spec, design, self.points, biases)
+        return Evaluation(self.spec, design, biases)
+
+    def sizing(self, candidate, entries=(), extra=None):
+        rail_entry = rail_section(self.spec, candidate.sizes, self.zero)
+        return sizing_of(self.spec, candidate.design, rail_entry, list(entries), extra or {})
 
     # --------------------------------------------------------------------------
     # One core
@@ -602,8 +850,8 @@ class Search:
         grid = self.spec.grid
         for fingers in sorted(grid["switch_fingers"]):
             worst = 0.0
-            for key, bias in biases.items():
-                resistance = tia.branch_resistance(self.points[key].tables, leg)
+            for bias in (biases[key] for key in biases if key[2] == 1.0):
+                resistance = tia.branch_resistance(bias.condition.tables, leg)
                 worst = max(worst, 1 / bias.switch(fingers)[0] / resistance)
             if worst <= grid["switch_share"]:
                 return fingers
@@ -625,24 +873,31 @@ class Search:
         """Feasible candidates in rising order of tt 27 C current, at most the
         grid's count, and the closest miss."""
         feasible, closest = [], None
-        for current, l, nfet, pfet in self.cores():
+        for current, l, nfet, pfet, n in self.cores():
             core = self.blank(l, nfet, pfet)
+            name = f"core {nfet}n/{pfet}p L {l:g}, N {n}"
             try:
-                biases = self.biases(core)
+                sizes = self.sizes(core, n)
+                biases = self.biases(core, sizes)
+                biases.solve(1.0)
             except (tia.ModelError, TableError) as error:
-                self.log(f"  core {nfet}n/{pfet}p L {l:g}: {error}")
+                self.log(f"  {name}: {error}")
                 continue
             for step_db in self.spec.grid["gain_step_db"]:
                 try:
                     design, reason = self.feedback(core, biases, step_db)
                 except (tia.ModelError, TableError) as error:
                     design, reason = None, str(error)
-                candidate = Candidate(design=design, current=current, step_db=step_db)
+                candidate = Candidate(design=design, current=current, step_db=step_db, sizes=sizes)
                 if design is None:
                     candidate.failed = reason
-                elif self.judge(candidate, biases):
-                    feasible.append(candidate)
-                self.log(f"  core {nfet}n/{pfet}p L {l:g}, {current * 1e3:.3f} mA, steps {step_db:g} dB: "
+                else:
+                    try:
+                        if self.judge(candidate, biases):
+                            feasible.append(candidate)
+                    except (tia.ModelError, TableError) as error:
+                        candidate.failed = str(error)
+                self.log(f"  {name}, {current:.3f} mA, steps {step_db:g} dB: "
                          f"{candidate.failed or 'meets every row'}")
                 if design is not None:
                     closest = closer(closest, candidate, self.spec.rows)
@@ -654,9 +909,11 @@ class Search:
 
 
 def describe(point):
-    corner, temp, code = point
+    corner, temp, code, scale = point
     text = f"{corner} {temp:g} C"
-    return text if code is None else f"{text} code {code}"
+    if code is not None:
+        text += f" code {code}"
+    return text if scale == 1.0 else f"{text}, IREF {scale:g} x law"
 
 
 # ------------------------------------------------------------------------------
@@ -670,10 +927,22 @@ def check_runs(spec, candidate):
         if row.bench not in BENCHES:
             continue
         point, _ = candidate.worst[row.name]
-        corner, temp, code = point
-        key = (row.bench, corner, temp, code)
+        corner, temp, code, scale = point
+        key = (row.bench, corner, temp, code, scale)
         runs.setdefault(key, []).append(row)
     return runs
+
+
+def check_netlist(spec, sizing, design):
+    """The three cells of the block, tia_core with the wiring allowance that
+    the model carries."""
+    core = with_allowance(render_tia_core(sizing), spec.allowance, design)
+    return "\n".join((core, render_tia_rail(sizing), render_tia(sizing)))
+
+
+def bench_params(code, scale):
+    """Parameters of one check run beyond the corner's own."""
+    return {"gain": code if code is not None else 3, "iref_k": scale}
 
 
 def with_allowance(netlist, allowance, design):
@@ -701,31 +970,31 @@ def with_allowance(netlist, allowance, design):
     return text.replace(".ends tia_core", "\n".join(lines) + "\n\n.ends tia_core")
 
 
-def simulate_candidate(spec, candidate, folder, jobs):
-    """Each row's figure in ngspice at its worst point, on the schematic with
-    the wiring allowance that the model carries."""
-    sizing = sizing_of(spec, candidate.design, [], {})
-    netlist = with_allowance(render_tia_core(sizing), spec.allowance, candidate.design)
+def simulate_candidate(search, candidate, folder, jobs):
+    """Each row's figure in ngspice at its worst point, on the schematic of
+    the block with the wiring allowance that the model carries."""
+    spec = search.spec
+    netlist = check_netlist(spec, search.sizing(candidate), candidate.design)
     runs = check_runs(spec, candidate)
     root = Path.cwd()
 
     def one(item):
-        (bench, corner, temp, code), _ = item
+        (bench, corner, temp, code, scale), _ = item
         entry = spec.corners[corner]
-        extra = {"gain": code if code is not None else 3}
+        extra = bench_params(code, scale)
         text = simulate.deck(spec.kit, corner, temp, entry["vdd"], entry["params"], netlist,
                              root / BENCHES[bench], extra)
-        name = f"{bench}_{corner}_{temp:g}_{extra['gain']}"
+        name = f"{bench}_{corner}_{temp:g}_{extra['gain']}_{scale:g}"
         return simulate.run(text, Path(folder) / name)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, runs.items()))
     checks = []
-    for ((bench, corner, temp, code), rows), figures in zip(runs.items(), results):
+    for ((bench, corner, temp, code, scale), rows), figures in zip(runs.items(), results):
         for row in rows:
             name = row.figure.split(".")[1]
             value = figures.get(name, math.nan)
-            checks.append({"row": row.name, "corner": corner, "temp": temp, "gain": code,
+            checks.append({"row": row.name, "corner": corner, "temp": temp, "gain": code, "iref_k": scale,
                            "model": round(candidate.worst[row.name][1], 4),
                            "ngspice": round(value, 4) if math.isfinite(value) else None,
                            "holds": row.holds(value)})
@@ -736,30 +1005,88 @@ def simulate_candidate(spec, candidate, folder, jobs):
 # Predictions and output
 # ------------------------------------------------------------------------------
 
-def predictions(search, design):
-    biases = search.biases(design)
-    evaluation = search.evaluation(design, biases)
+def predictions(search, candidate, biases):
+    """Figures of every corner, temperature and gain code with the law's IREF."""
+    evaluation = search.evaluation(candidate.design, biases)
     entries = []
-    for (corner, temp), condition in search.points.items():
+    for corner, temp in search.points:
+        key = (corner, temp, 1.0)
+        condition = biases[key].condition
         for code in CODES:
-            figures = evaluation.response((corner, temp), code)
+            figures = evaluation.response(key, code)
             entries.append({
                 "corner": corner, "temp": temp, "gain": code,
                 "zt_dbohm": round(figures["zt_dbohm"], 3),
                 "bw_ghz": round(figures["bw_ghz"], 4),
                 "peaking_db": round(figures["peaking_db"], 3),
-                "in_rms_ua": round(evaluation.figure("in_rms_ua", (corner, temp), code), 4),
-                "thd_pct": round(evaluation.figure("thd_pct", (corner, temp), code), 3) if code == 0 else None,
-                "idd_ma": round(evaluation.figure("idd_ma", (corner, temp), code), 4),
-                "vdda": condition.vdda,
+                "in_rms_ua": round(evaluation.figure("in_rms_ua", key, code), 4),
+                "thd_pct": round(evaluation.figure("thd_pct", key, code), 3) if code == 0 else None,
+                "idd_ma": round(evaluation.figure("idd_ma", key, code), 4),
+                "v_y": round(condition.supply.v_y, 4),
+                "vdda": round(condition.vdda, 4),
+                "headroom_mv": round(1e3 * condition.supply.headroom, 1),
                 "rail": condition.rail,
-                "trip_v": round(biases[(corner, temp)].volts, 4),
+                "trip_v": round(biases[key].volts, 4),
                 "iref_ua": round(condition.params["iref_ua"], 3),
             })
     return entries
 
 
-def sizing_of(spec, design, entries, extra):
+def rail_states(search, candidate):
+    """The rail at every corner and temperature, for the law's IREF and each
+    scale that a row or the rail's spec names."""
+    entries = []
+    railed = search.railed(candidate.design, candidate.sizes, search.spec.reported)
+    for (corner, temp, scale), condition in railed.items():
+        operating = condition.supply
+        entries.append({
+            "corner": corner, "temp": temp, "iref_k": scale,
+            "iref_ua": round(1e6 * operating.iref, 3),
+            "v_y": round(operating.v_y, 4),
+            "vdda": round(operating.vdda, 4),
+            "headroom_mv": round(1e3 * operating.headroom, 1),
+            "rail": operating.state,
+            "inverter_ma": round(1e3 * operating.inverter, 4),
+            "idd_ma": round(supply_ma(search.spec, operating), 4),
+        })
+    return entries
+
+
+def ordered(value, keys):
+    """A spec table in the order of its key map, its sizes as floats."""
+    result = {}
+    for key, kind in keys.items():
+        if isinstance(kind, dict):
+            result[key] = ordered(value[key], kind)
+        else:
+            result[key] = float(value[key]) if kind == "number" else value[key]
+    return result
+
+
+def rail_section(spec, sizes, zero):
+    """The rail's sizes as the schematic of tia_rail takes them."""
+    entry = spec.rail
+    mirror, source, device, bias = sizes.mirror, sizes.source, sizes.pass_device, sizes.bias
+    return {
+        "n": sizes.n,
+        "mirror": {"model": mirror.model, "w": mirror.w, "l": mirror.l, "input": mirror.input,
+                   "reference": mirror.reference, "tail": mirror.tail, "sink": mirror.sink},
+        "source": {"model": source.model, "w": source.w, "l": source.l, "reference": source.reference,
+                   "output": source.output},
+        "bias": {"nfet": {"w": bias.wn, "l": bias.l}, "pfet": {"w": bias.wp, "l": bias.l}},
+        "filter": ordered(entry["filter"], RAIL_KEYS["filter"]),
+        "pair": ordered(entry["pair"], DEVICE),
+        "load": ordered(entry["load"], DEVICE),
+        "stage2": ordered(entry["stage2"], DEVICE),
+        "miller": ordered(entry["miller"], RAIL_KEYS["miller"]),
+        "zero": dict(zero),
+        "keeper": ordered(entry["keeper"], RAIL_KEYS["keeper"]),
+        "pass": {"model": device.model, "w": device.w, "l": device.l, "fingers": device.fingers},
+        "decoupling": ordered(entry["decoupling"], RAIL_KEYS["decoupling"]),
+    }
+
+
+def sizing_of(spec, design, rail_entry, entries, extra):
     parts = spec.parts
 
     def branch(item, leg):
@@ -772,7 +1099,7 @@ def sizing_of(spec, design, entries, extra):
 
     sizing = {
         "generator": f"{GENERATOR} from {spec.path.as_posix()}",
-        "vdda_bench": spec.rail["vdda"],
+        "vdda_bench": spec.rail["bench_vdda"],
         "core": {
             "nfet": {"model": f"{tia.PREFIX}{tia.NFET}", "w": tia.CORE_FINGER, "l": design.l,
                      "fingers": design.nfet_fingers},
@@ -790,6 +1117,7 @@ def sizing_of(spec, design, entries, extra):
         "decoder": {"nfet": {"w": parts["decoder_nfet_w"], "l": parts["decoder_l"]},
                     "pfet": {"w": parts["decoder_pfet_w"], "l": parts["decoder_l"]}},
         "replica_cap": {"model": parts["capacitor"], "w": design.replica_cap, "l": design.replica_cap},
+        "rail": rail_entry,
     }
     sizing.update(extra)
     if entries:
@@ -798,8 +1126,10 @@ def sizing_of(spec, design, entries, extra):
 
 
 def size(spec, jobs=None, work=None, log=print):
-    """Sizes the core; returns the sizing dictionary. Nothing is written here."""
+    """Sizes the core and its rail; returns the sizing dictionary. Nothing is written here."""
     search = Search(spec, log)
+    for name in spec.spare:
+        log(f"  margin of {name}: no file holds the row yet")
     feasible, closest = search.run()
     if not feasible:
         if closest is None:
@@ -812,7 +1142,7 @@ def size(spec, jobs=None, work=None, log=print):
     chosen, checks = None, []
     try:
         for index, candidate in enumerate(feasible):
-            checks = simulate_candidate(spec, candidate, work / f"candidate{index}", jobs)
+            checks = simulate_candidate(search, candidate, work / f"candidate{index}", jobs)
             missed = [check for check in checks if not check["holds"]]
             log(f"  ngspice check of candidate {index}: "
                 + ("every row holds" if not missed else
@@ -828,19 +1158,23 @@ def size(spec, jobs=None, work=None, log=print):
         raise SizeError(f"infeasible: every candidate missed a row in ngspice, the last "
                         f"{missed[0]['row']} at {missed[0]['ngspice']}")
 
-    entries = predictions(search, chosen.design)
-    reference = search.points[search.reference]
-    estimate, b2, b3 = tia.personick_noise(reference, chosen.design, 3, spec.allowance)
+    biases = search.biases(chosen.design, chosen.sizes)
+    entries = predictions(search, chosen, biases)
+    reference = biases[search.reference]
+    estimate, b2, b3 = tia.personick_noise(reference.condition, chosen.design, 3, spec.allowance, reference)
+    _, drop = search.pass_of(chosen.design)
     extra = {
         "spec": spec.path.as_posix(),
         "gain_step_db": chosen.step_db,
-        "current_tt27_ma": round(chosen.current * 1e3, 4),
+        "current_tt27_ma": round(chosen.current, 4),
+        "pass_drop_mv": round(1e3 * drop, 2),
         "worst": {name: {"point": describe(point), "value": round(value, 4)}
                   for name, (point, value) in chosen.worst.items()},
         "personick": {"in_rms_ua": round(estimate * 1e6, 4), "b2": round(b2, 4), "b3": round(b3, 4)},
         "check": checks,
+        "rail_states": rail_states(search, chosen),
     }
-    return sizing_of(spec, chosen.design, entries, extra)
+    return search.sizing(chosen, entries, extra)
 
 
 def dumps(sizing):
@@ -849,7 +1183,7 @@ def dumps(sizing):
     items = list(sizing.items())
     for position, (key, value) in enumerate(items):
         comma = "," if position < len(items) - 1 else ""
-        if key in ("predictions", "check") and isinstance(value, list):
+        if key in ("predictions", "check", "rail_states") and isinstance(value, list):
             entries = [f"  {json.dumps(entry)}" for entry in value]
             lines.append(f" {json.dumps(key)}: [")
             lines += [entry + ("," if index < len(entries) - 1 else "") for index, entry in enumerate(entries)]
@@ -866,27 +1200,40 @@ def write(sizing, path):
 
 
 def report(sizing, log=print):
-    """The chosen sizes, the gain map and the predictions, as a short table."""
+    """The chosen sizes, the gain map, the rail and the predictions, as short tables."""
     core = sizing["core"]
     feedback = sizing["feedback"]
     log(f"core: nfet {core['nfet']['fingers']} x {core['nfet']['w']:g}/{core['nfet']['l']:g} um, "
         f"pfet {core['pfet']['fingers']} x {core['pfet']['w']:g}/{core['pfet']['l']:g} um, "
-        f"{sizing['current_tt27_ma']:.3f} mA at tt 27 C")
+        f"{sizing['current_tt27_ma']:.3f} mA from VDD at tt 27 C")
     rf3 = feedback["rf3"]
     log(f"R_F3: {rf3['segments']} x {rf3['l']:g} um, C_F {rf3.get('cf', {}).get('w', 0):g} um")
     for index, leg in enumerate(feedback["legs"], 1):
         log(f"leg {index}: {leg['segments']} x {leg['l']:g} um, switch {leg['switch_fingers']} fingers, "
             f"C_F {leg.get('cf', {}).get('w', 0):g} um")
+
+    # rail
+    entry = sizing["rail"]
+    bias, device, zero = entry["bias"], entry["pass"], entry["zero"]
+    log(f"rail: N {entry['n']}, bias inverter {bias['nfet']['w']:g}/{bias['pfet']['w']:g} um, "
+        f"pass {device['fingers']} x {device['w']:g}/{device['l']:g} um ({sizing['pass_drop_mv']:g} mV "
+        f"with the gate at VSS), zero resistor {zero['segments']} x {zero['l']:g} um")
+    log(f"{'corner':<6} {'C':>5} {'IREF':>4} {'V_Y':>6} {'VDDA':>6} {'VDD-V_Y':>7} {'idd mA':>7} rail")
+    for state in sizing["rail_states"]:
+        log(f"{state['corner']:<6} {state['temp']:>5g} {state['iref_k']:>4g} {state['v_y']:>6.4f} "
+            f"{state['vdda']:>6.4f} {state['headroom_mv']:>7.1f} {state['idd_ma']:>7.3f} {state['rail']}")
+
     log(f"{'corner':<6} {'C':>5} {'code':>4} {'Z_T dBohm':>9} {'BW GHz':>7} {'peak dB':>7} "
-        f"{'noise uA':>8} {'THD %':>6} {'idd mA':>7} {'VDDA':>5} rail")
+        f"{'noise uA':>8} {'THD %':>6} {'idd mA':>7} {'VDDA':>6} rail")
     for entry in sizing["predictions"]:
         thd = "" if entry["thd_pct"] is None else f"{entry['thd_pct']:.2f}"
         log(f"{entry['corner']:<6} {entry['temp']:>5g} {entry['gain']:>4} {entry['zt_dbohm']:>9.2f} "
             f"{entry['bw_ghz']:>7.3f} {entry['peaking_db']:>7.3f} {entry['in_rms_ua']:>8.4f} {thd:>6} "
-            f"{entry['idd_ma']:>7.3f} {entry['vdda']:>5.2f} {entry['rail']}")
+            f"{entry['idd_ma']:>7.3f} {entry['vdda']:>6.4f} {entry['rail']}")
     personick = sizing["personick"]
     log(f"Personick at tt 27 C, code 3: {personick['in_rms_ua']:.4f} uA rms "
         f"(b2 {personick['b2']:.3f}, b3 {personick['b3']:.3f}, both taken to f_noise)")
     for check in sizing["check"]:
-        log(f"ngspice {check['row']:<10} {check['corner']} {check['temp']:g} C code {check['gain']}: "
+        scale = "" if check["iref_k"] == 1.0 else f", IREF {check['iref_k']:g} x law"
+        log(f"ngspice {check['row']:<10} {check['corner']} {check['temp']:g} C code {check['gain']}{scale}: "
             f"model {check['model']}, ngspice {check['ngspice']}")

@@ -87,7 +87,8 @@ class Condition:
     vdd: float
     vdda: float
     rail: str
-    params: dict               # cpd_pad, cpd_j, rpd_s, cload, ipp_thd, f_thd, f_mid, f_noise, f_noise0
+    params: dict               # cpd_pad, cpd_j, rpd_s, cload, ipp_thd, f_thd, f_mid, f_noise, f_noise0, iref_ua
+    supply: object = None      # rail.Operating of the regulated rail
 
 
 @dataclass(frozen=True)
@@ -239,9 +240,14 @@ def switch_current(condition, fingers, high, low):
         return reach_vsb(device, SWITCH_L, vgs, swing, low)["id"] * factor
     first = reach_vsb(device, SWITCH_L, vgs, first_v, low)["id"]
     second = reach_vsb(device, SWITCH_L, vgs, second_v, low)["id"]
+    return low_vds_current(first, second, first_v, second_v, swing) * factor
+
+
+def low_vds_current(first, second, first_v, second_v, vds):
+    """a v + b v^2 through the currents at the tables' first two V_DS values."""
     curve = (second / second_v - first / first_v) / (second_v - first_v)
     linear = first / first_v - curve * first_v
-    return (linear * swing + curve * swing ** 2) * factor
+    return linear * vds + curve * vds ** 2
 
 
 # ------------------------------------------------------------------------------
@@ -583,15 +589,6 @@ def distortion(condition, design, code=0, bias=None):
         raise ModelError(f"{condition.corner} {condition.temp:g} C: the output does not move")
     harmonics = spectrum[2:HARMONICS + 1]
     return 100 * math.sqrt(float(np.sum(harmonics ** 2))) / fundamental
-
-
-# ------------------------------------------------------------------------------
-# Supply
-# ------------------------------------------------------------------------------
-
-def supply_current(condition, design, bias=None):
-    """Dark current of both inverters from VDDA, A."""
-    return 2 * (bias or Bias(condition, design)).current
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,246 @@
+# ==============================================================================
+# tests/test_rail.py        rail model: states, pass fingers and the schematic
+# ==============================================================================
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from wenrix import rail, simulate, size, tia
+from wenrix.netlist import load_sizing
+
+ROOT   = Path(__file__).resolve().parents[1]
+SPEC   = ROOT / "specs/tia.toml"
+SIZING = ROOT / "views/tia/sizing.json"
+DECK   = ROOT / "tests/cases/tia_rail_op.sp"
+
+# The model reads the bias inverter from the tables' 5 um fingers, while the
+# drawn one is a single narrower or wider finger in another model bin. Against
+# the schematic, V_Y and VDDA are held to this much and the supply current to
+# this share.
+RAIL_TOLERANCE   = 0.015     # V
+SUPPLY_TOLERANCE = 0.15
+
+
+@pytest.fixture(scope="module")
+def search():
+    return size.Search(size.load_spec(SPEC, root=ROOT), log=lambda line: None)
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    sizing = load_sizing(SIZING)
+    return tia.design_of(sizing), rail.sizes_of(sizing)
+
+
+def operate(search, design, sizes, point, scale=1.0):
+    return search.model(design, sizes, point).operate(scale)
+
+
+# ------------------------------------------------------------------------------
+# States
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("saturated, headroom, state", [
+    (False, 0.2001, rail.REGULATING),
+    (False, 0.1999, rail.TRIODE),
+    (True, 0.2001, rail.SATURATED),
+    (True, 0.1999, rail.SATURATED),
+])
+def test_state_just_past_the_headroom_limit(saturated, headroom, state):
+    assert rail.state_of(saturated, headroom, 0.2) == state
+
+
+@pytest.mark.parametrize("shift, state", [(-1e-4, rail.REGULATING), (1e-4, rail.TRIODE)])
+def test_model_state_just_past_its_own_headroom(search, chosen, shift, state):
+    design, sizes = chosen
+    condition = search.points[("tt", 27.0)]
+    law = condition.params["iref_ua"] * 1e-6
+    judged = rail.Model(condition, design, sizes, law, 0.2, 1.1).operate(1.1).headroom
+    model = rail.Model(condition, design, sizes, law, judged + shift, 1.1)
+    assert model.operate(1.0).state == state
+
+
+def test_regulating_point_copies_iref_into_the_inverters(search, chosen):
+    """ff 125 C: the source is saturated, so the bias inverter carries IREF
+    (mirror 2 : 2, source 8 : 8) and each core inverter N times it."""
+    design, sizes = chosen
+    point = operate(search, design, sizes, ("ff", 125.0))
+    print(f"ff 125 C: V_Y {point.v_y:.4f} V, bias {point.bias * 1e6:.2f} uA, IREF {point.iref * 1e6:.2f} uA, "
+          f"inverter {point.inverter * 1e6:.1f} uA")
+    assert point.state == rail.REGULATING
+    assert point.vdda == point.v_y
+    assert point.bias == pytest.approx(point.iref, rel=0.05)
+    assert point.inverter == pytest.approx(sizes.n * point.bias, rel=0.01)
+
+
+def test_triode_point_starves_the_source(search, chosen):
+    design, sizes = chosen
+    point = operate(search, design, sizes, ("ss", -40.0))
+    print(f"ss -40 C: V_Y {point.v_y:.4f} V, headroom {point.headroom * 1e3:.1f} mV, "
+          f"bias {point.bias * 1e6:.2f} uA, IREF {point.iref * 1e6:.2f} uA")
+    assert point.state == rail.TRIODE
+    assert point.vdda == point.v_y
+    assert point.headroom < 0.2
+    assert point.bias < 0.95 * point.iref
+
+
+def test_saturated_point_sits_at_the_pass_drop(search, chosen):
+    """One pass finger cannot carry the ss -40 C load within VDD - V_Y, so
+    VDDA falls below V_Y to where the pass current meets the load."""
+    design, sizes = chosen
+    narrow = replace(sizes, pass_device=replace(sizes.pass_device, fingers=1))
+    point = operate(search, design, narrow, ("ss", -40.0))
+    condition = search.points[("ss", -40.0)]
+    assert point.state == rail.SATURATED
+    assert point.vdda < point.v_y
+    assert rail.pass_current(condition, narrow, condition.vdd - point.vdda) == \
+        pytest.approx(rail.load(condition, design, point.vdda), rel=1e-5)
+
+
+def test_bias_source_that_cannot_feed_its_inverter_names_the_point(search, chosen):
+    design, sizes = chosen
+    whole = replace(sizes, bias=rail.Inverter(l=design.l, wn=design.wn, wp=design.wp))
+    with pytest.raises(tia.ModelError, match=r"ff 125 C, IREF 1 x law"):
+        operate(search, design, whole, ("ff", 125.0))
+
+
+def test_bias_widths_on_the_drawing_grid():
+    core = tia.Design(l=0.15, nfet_fingers=4, pfet_fingers=12, rf3=None, legs=(), replica_cap=7.0)
+    assert rail.bias_widths(core, 6, 0.005) == (3.335, 10.0)
+    assert rail.bias_widths(core, 7, 0.005) == (2.855, 8.57)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_finds_the_root_from_either_side(rising):
+    sign = 1 if rising else -1
+
+    def cubic(x):
+        return sign * (x ** 3 - 0.125), sign * 3 * x ** 2
+
+    for start in (0.01, 0.99):
+        assert rail.settle(cubic, 0.0, 1.0, start, rising, "x") == pytest.approx(0.5, abs=1e-7)
+
+
+def test_sizes_of_refuses_two_bias_lengths():
+    sizing = load_sizing(SIZING)
+    sizing["rail"]["bias"]["pfet"]["l"] = 0.25
+    with pytest.raises(rail.ModelError, match="bias inverter"):
+        rail.sizes_of(sizing)
+
+
+# ------------------------------------------------------------------------------
+# Zero resistor
+# ------------------------------------------------------------------------------
+
+def test_zero_resistor_gives_its_ohms_in_the_fewest_segments(search):
+    typical = search.points[("tt", 27.0)].tables
+    zero = size.zero_resistor(search.spec, typical)
+    ohm = search.spec.rail["zero"]["ohm"]
+    assert zero["l"] <= search.spec.grid["segment_max"]
+    assert zero["segments"] * typical.resistance(tia.RESISTOR, zero["l"]) == pytest.approx(ohm, rel=0.002)
+
+
+@pytest.mark.parametrize("shift, segments", [(-0.01, 1), (0.01, 2)])
+def test_zero_resistor_just_past_the_longest_segment(search, shift, segments):
+    typical = search.points[("tt", 27.0)].tables
+    longest = search.spec.grid["segment_max"]
+    ohm = typical.resistance(tia.RESISTOR, longest + shift)
+    spec = replace(search.spec, rail={**search.spec.rail, "zero": {"ohm": ohm}})
+    assert size.zero_resistor(spec, typical)["segments"] == segments
+
+
+# ------------------------------------------------------------------------------
+# Pass device
+# ------------------------------------------------------------------------------
+
+def drop_of(condition, design, sizes, fingers):
+    trial = replace(sizes, pass_device=replace(sizes.pass_device, fingers=fingers))
+    return condition.vdd - rail.saturated_rail(condition, design, trial)
+
+
+def test_pass_fingers_are_the_fewest_within_the_drop(search, chosen):
+    design, sizes = chosen
+    condition = search.drop_point
+    fingers, drop = rail.pass_fingers(condition, design, sizes, 0.020, 64)
+    fewer = drop_of(condition, design, sizes, fingers - 1)
+    print(f"ss -40 C: {fingers} fingers drop {drop * 1e3:.2f} mV, {fingers - 1} drop {fewer * 1e3:.2f} mV")
+    assert drop <= 0.020 < fewer
+    assert fingers == sizes.pass_device.fingers
+
+
+@pytest.mark.parametrize("shift, more", [(-1e-6, True), (1e-6, False)])
+def test_pass_fingers_just_past_the_drop_limit(search, chosen, shift, more):
+    design, sizes = chosen
+    condition = search.drop_point
+    drop = drop_of(condition, design, sizes, sizes.pass_device.fingers)
+    fingers, _ = rail.pass_fingers(condition, design, sizes, drop + shift, 64)
+    assert (fingers > sizes.pass_device.fingers) is more
+    assert fingers >= sizes.pass_device.fingers
+
+
+def test_pass_drop_out_of_reach_names_the_point(search, chosen):
+    design, sizes = chosen
+    with pytest.raises(rail.ModelError, match=r"ss -40 C: 2 pass fingers drop"):
+        rail.pass_fingers(search.drop_point, design, sizes, 0.020, 2)
+
+
+# ------------------------------------------------------------------------------
+# Against the schematic
+# ------------------------------------------------------------------------------
+
+# ngspice op of the hand-sized rail of commit 356cac0 (12 + 8 core fingers,
+# N = 20, 20 pass fingers), V_Y and VDDA in V
+HAND = {("tt", 27.0): (1.6241, 1.6239), ("ss", -40.0): (1.7564, 1.7555)}
+
+
+@pytest.mark.parametrize("point", sorted(HAND))
+def test_hand_sized_rail_against_its_schematic(search, point):
+    core = search.blank(0.15, 12, 8)
+    sizes = replace(search.parts, n=20, bias=rail.Inverter(l=0.15, wn=3.0, wp=2.0),
+                    pass_device=replace(search.parts.pass_device, fingers=20))
+    model = operate(search, core, sizes, point)
+    v_y, vdda = HAND[point]
+    print(f"{point[0]} {point[1]:g} C: V_Y {model.v_y:.4f} / {v_y:.4f} V, "
+          f"VDDA {model.vdda:.4f} / {vdda:.4f} V (model / ngspice)")
+    assert abs(model.v_y - v_y) < RAIL_TOLERANCE
+    assert abs(model.vdda - vdda) < RAIL_TOLERANCE
+
+
+@pytest.fixture(scope="module")
+def schematic(search, tmp_path_factory):
+    """The committed tia in ngspice at tt 27 C and ss -40 C, IREF at 1 and
+    1.1 times the law."""
+    folder = tmp_path_factory.mktemp("rail")
+    cells = [ROOT / "views/tia" / f"{cell}.spice" for cell in ("tia_core", "tia_rail", "tia")]
+    netlist = "\n".join(path.read_text() for path in cells + [ROOT / "views/bgr/iref_law.spice"])
+    runs = [(corner, temp, scale) for corner, temp in sorted(HAND) for scale in (1.0, 1.1)]
+
+    def one(run):
+        corner, temp, scale = run
+        entry = search.spec.corners[corner]
+        text = simulate.deck(search.spec.kit, corner, temp, entry["vdd"], entry["params"], netlist, DECK,
+                             {"iref_k": scale})
+        return simulate.run(text, folder / f"{corner}_{temp:g}_{scale:g}")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(runs, pool.map(one, runs)))
+
+
+@pytest.mark.parametrize("point", sorted(HAND))
+def test_rail_state_and_vdda_against_the_schematic(search, chosen, schematic, point):
+    design, sizes = chosen
+    model = operate(search, design, sizes, point)
+    measured = schematic[(*point, 1.0)]
+    judged = schematic[(*point, 1.1)]
+    state = rail.REGULATING if search.spec.corners[point[0]]["vdd"] - judged["v_y"] >= 0.2 else rail.TRIODE
+    idd = size.supply_ma(search.spec, model) - search.spec.rail["bandgap_ma"]
+    print(f"{point[0]} {point[1]:g} C: V_Y {model.v_y:.4f} / {measured['v_y']:.4f} V, "
+          f"VDDA {model.vdda:.4f} / {measured['vdda']:.4f} V, idd {idd:.4f} / {measured['idd_ma']:.4f} mA, "
+          f"{model.state} / {state} (model / ngspice)")
+    assert abs(model.v_y - measured["v_y"]) < RAIL_TOLERANCE
+    assert abs(model.vdda - measured["vdda"]) < RAIL_TOLERANCE
+    assert abs(idd - measured["idd_ma"]) < SUPPLY_TOLERANCE * measured["idd_ma"]
+    assert model.state == state
