@@ -27,7 +27,6 @@ DIFFUSION_STRIP = STRIP
 # key path, expected type; "number" is a positive int or float
 SCHEMA = [
     ("generator",                "text"),
-    ("vdda_bench",               "number"),
     ("core.nfet.model",          "text"),
     ("core.nfet.w",              "number"),
     ("core.nfet.l",              "number"),

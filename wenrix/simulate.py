@@ -25,14 +25,21 @@ class SimulationError(RuntimeError):
 
 
 def deck(kit_name, corner, temp, vdd, params, netlist, bench, extra=None):
-    """A bench deck on one corner: kit section, temperature, parameters and cells."""
+    """A bench deck on one corner: kit section, temperature, parameters and
+    cells. The run's own parameters (extra) are written before the bench and
+    again after it, as the sign-off does, so that they win over a default
+    that the bench sets itself."""
     kit = kits.kit(kit_name)
     text = Path(bench).read_text()
     title, body = text.split("\n", 1)
     lines = [title, kit.section(corner), f".temp {temp:g}", f".param vdd={vdd!r}"]
     for name, value in {**params, **(extra or {})}.items():
         lines.append(f".param {name}={value!r}")
-    lines += [netlist, body]
+    lines += [netlist, body.rstrip()]
+    if lines[-1].lower().endswith(".end"):
+        lines[-1] = lines[-1][:-4].rstrip()
+    lines += [f".param {name}={value!r}" for name, value in (extra or {}).items()]
+    lines.append(".end")
     return "\n".join(lines)
 
 
@@ -59,14 +66,15 @@ def figures_of(output):
     return figures
 
 
-def run(text, folder, name="run"):
-    """Runs one deck in its own folder and returns its figures."""
+def run(text, folder, name="run", root=None):
+    """Runs one deck in its own folder and returns its figures. The benches
+    name the project's files as $ROOT/..., as the sign-off runs them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(Path(root or Path.cwd()).resolve()))
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=TIMEOUT)
