@@ -27,6 +27,7 @@ WIRE_SPACE   = 1000    # between neighbouring wires
 STACK        = 1200    # via stacks onto the core's met1
 LANDING      = 2500    # met1 from a via stack into the core
 CLEARANCE    = 200     # other core metal kept this far from a landing
+WIDE_SPACE   = 400     # met4 beside metal wider than 3 um
 ABOVE        = 1500    # core top to the lowest wire over it
 FB_OFFSET    = 3000    # FB down into the core, right of the VDDA wire's centre
 
@@ -81,6 +82,24 @@ def landing(cell, regions, own, bridge, x, y):
     tia_core.rect(cell, "met1", bridge.left, bridge.bottom, bridge.right, bridge.top)
     pads = route.via_stack(cell, x, y, "met1", "met4", STACK, STACK)
     require_clear(regions, own, [("met1", bridge)] + list(pads.items()))
+
+
+def drop(regions, stack_x, sense_x, low, high):
+    """Centre and width of the VDDA wire that drops from above the core onto
+    the via stack at stack_x, within the free met4 channel between the core's
+    met4 and the FB wire at sense_x. Small cores bring their input bus close to
+    the PMOS ring's column, so the wire narrows rather than meet it."""
+    reach = VDDA_WIDTH // 2 + WIDE_SPACE
+    span = db.Box(stack_x - 20 * VDDA_WIDTH, low - reach, stack_x + 20 * VDDA_WIDTH, high + reach)
+    blocked = [box for box in (regions["met4"] & db.Region(span)).each()]
+    left = max([box.bbox().right for box in blocked if box.bbox().right <= stack_x], default=span.left)
+    right = min([box.bbox().left for box in blocked if box.bbox().left >= stack_x], default=span.right)
+    left = max(left + WIDE_SPACE, stack_x - VDDA_WIDTH // 2)
+    right = min(right - WIDE_SPACE, sense_x - FB_WIDTH // 2 - WIRE_SPACE, left + VDDA_WIDTH)
+    if right - left < STACK or left > stack_x - STACK // 2 or right < stack_x + STACK // 2:
+        raise ValueError(f"no met4 channel of {STACK} dbu onto the VDDA landing at x = {stack_x}")
+    left, right = tia_core.grid(left + 4), tia_core.grid(right)
+    return (left + right) // 2 // 5 * 5, (right - left) // 10 * 10
 
 
 # ------------------------------------------------------------------------------
@@ -151,9 +170,11 @@ def build_all(sizing):
     fb_top = vdda_top + VDDA_WIDTH // 2 + WIRE_SPACE + FB_WIDTH // 2
     vdda_y = stubs["VDDA"].center().y
     fb_y = stubs["FB"].center().y
-    wires += route.wire(top, "met4", [(start - 10, vdda_y), (vdda_x, vdda_y), (vdda_x, vdda_top),
-                                      (rail_x, vdda_top), (rail_x, rail_y)], VDDA_WIDTH)
     sense_x = rail_x + FB_OFFSET
+    drop_x, drop_width = drop(regions, rail_x, sense_x, rail_y, vdda_top)
+    wires += route.wire(top, "met4", [(start - 10, vdda_y), (vdda_x, vdda_y), (vdda_x, vdda_top),
+                                      (drop_x, vdda_top)], VDDA_WIDTH)
+    wires += route.wire(top, "met4", [(drop_x, vdda_top), (drop_x, rail_y)], drop_width)
     wires += route.wire(top, "met4", [(start - 10, fb_y), (fb_x, fb_y), (fb_x, fb_top), (sense_x, fb_top),
                                       (sense_x, rail_y)], FB_WIDTH)
     wires.append(tia_core.rect(top, "met4", rail_x, rail_y - STACK // 2, sense_x + FB_WIDTH // 2,
