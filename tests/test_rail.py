@@ -16,10 +16,10 @@ SPEC   = ROOT / "specs/tia.toml"
 SIZING = ROOT / "views/tia/sizing.json"
 DECK   = ROOT / "tests/cases/rail_state_op.sp"
 
-# The model reads the bias inverter from the tables' 5 um fingers, while the
-# drawn one is a single narrower or wider finger in another model bin. Against
-# the schematic, V_Y and VDDA are held to this much and the supply current to
-# this share.
+# The bias inverter is made of the core's own 5 um fingers, as the tables are,
+# and the model reads the bias source's triode from the tables' V_DS grid.
+# Against the schematic, V_Y and VDDA are held to this much and the supply
+# current to this share.
 RAIL_TOLERANCE   = 0.015     # V
 SUPPLY_TOLERANCE = 0.15
 
@@ -65,14 +65,15 @@ def test_model_state_just_past_its_own_headroom(search, chosen, shift, state):
 
 def test_regulating_point_copies_iref_into_the_inverters(search, chosen):
     """ff 125 C: the source is saturated, so the bias inverter carries IREF
-    (mirror 2 : 2, source 8 : 8) and each core inverter N times it."""
+    times the source's ratio (mirror 2 : 2) and each core inverter N times it."""
     design, sizes = chosen
     point = operate(search, design, sizes, ("ff", 125.0))
     print(f"ff 125 C: V_Y {point.v_y:.4f} V, bias {point.bias * 1e6:.2f} uA, IREF {point.iref * 1e6:.2f} uA, "
           f"inverter {point.inverter * 1e6:.1f} uA")
     assert point.state == rail.REGULATING
     assert point.vdda == point.v_y
-    assert point.bias == pytest.approx(point.iref, rel=0.05)
+    ratio = sizes.source.output / sizes.source.reference
+    assert point.bias == pytest.approx(ratio * point.iref, rel=0.05)
     assert point.inverter == pytest.approx(sizes.n * point.bias, rel=0.01)
 
 
@@ -84,7 +85,7 @@ def test_triode_point_starves_the_source(search, chosen):
     assert point.state == rail.TRIODE
     assert point.vdda == point.v_y
     assert point.headroom < 0.2
-    assert point.bias < 0.95 * point.iref
+    assert point.bias < 0.95 * point.iref * sizes.source.output / sizes.source.reference
 
 
 def test_saturated_point_sits_at_the_pass_drop(search, chosen):
@@ -102,15 +103,20 @@ def test_saturated_point_sits_at_the_pass_drop(search, chosen):
 
 def test_bias_source_that_cannot_feed_its_inverter_names_the_point(search, chosen):
     design, sizes = chosen
-    whole = replace(sizes, bias=rail.Inverter(l=design.l, wn=design.wn, wp=design.wp))
+    whole = replace(sizes, bias=rail.Inverter(l=design.l, wn=8 * design.wn, wp=8 * design.wp))
     with pytest.raises(tia.ModelError, match=r"ff 125 C, IREF 1 x law"):
         operate(search, design, whole, ("ff", 125.0))
 
 
-def test_bias_widths_on_the_drawing_grid():
-    core = tia.Design(l=0.15, nfet_fingers=4, pfet_fingers=12, rf3=None, legs=(), replica_cap=7.0)
-    assert rail.bias_widths(core, 6, 0.005) == (3.335, 10.0)
-    assert rail.bias_widths(core, 7, 0.005) == (2.855, 8.57)
+@pytest.mark.parametrize("nfet, pfet, widths", [(12, 8, (15.0, 10.0)), (4, 8, (5.0, 10.0)), (6, 8, None)])
+def test_bias_inverter_takes_the_core_fingers(search, nfet, pfet, widths):
+    core = search.blank(0.15, nfet, pfet)
+    sizes = search.sizes(core, 16)
+    if widths is None:
+        assert sizes is None
+    else:
+        assert (sizes.bias.wn, sizes.bias.wp) == widths
+        assert sizes.n == 4 and sizes.source.output == 16
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -200,6 +206,7 @@ HAND = {("tt", 27.0): (1.6241, 1.6239), ("ss", -40.0): (1.7564, 1.7555)}
 def test_hand_sized_rail_against_its_schematic(search, point):
     core = search.blank(0.15, 12, 8)
     sizes = replace(search.parts, n=20, bias=rail.Inverter(l=0.15, wn=3.0, wp=2.0),
+                    source=replace(search.parts.source, output=8),
                     pass_device=replace(search.parts.pass_device, fingers=20))
     model = operate(search, core, sizes, point)
     v_y, vdda = HAND[point]

@@ -80,7 +80,8 @@ def test_committed_spec_loads():
     spec = size.load_spec(SPEC, root=ROOT)
     names = {row.name for row in spec.rows}
     assert {"zt_high", "bw", "noise", "peaking", "thd", "idd", "gain_step"} <= names
-    assert {"idd_iref", "bw_iref", "thd_iref"} <= names | set(spec.spare)
+    assert {"idd_iref", "bw_iref", "thd_iref"} <= names
+    assert set(spec.unmodelled) == {"loop_pm", "loop_step"}
     assert spec.rail["mode"] == "regulated"
     assert spec.reported == (1.0, 0.9, 1.1)
     assert len(spec.conditions) == 9
@@ -197,67 +198,59 @@ def test_gain_step_just_past_its_limit(plain_steps, step_db, fails):
 # Rows at IREF 0.9 and 1.1 times the law
 # ------------------------------------------------------------------------------
 
-IREF_ROWS = """
-[[spec]]
-name   = "idd_iref"
-figure = "op.idd_ma"
-max    = 6.0
-unit   = "mA"
-at     = {gain = [0, 1, 2, 3], temp = [-40, 27, 125], iref_k = [0.9, 1.1]}
-
-[[spec]]
-name   = "bw_iref"
-figure = "ac.bw_ghz"
-min    = 1.0
-unit   = "GHz"
-at     = {gain = [0, 1, 2, 3], temp = [-40, 27, 125], iref_k = [0.9, 1.1]}
-
-[[spec]]
-name   = "thd_iref"
-figure = "tran.thd_pct"
-max    = 5.0
-unit   = "%"
-at     = {gain = [0], temp = [-40, 27, 125], iref_k = [0.9, 1.1]}
-"""
-
-
-def spec_with_rows(tmp_path, rows):
-    """The committed spec on a copy of the sign-off's rows with more rows added."""
+def spec_with_rows(tmp_path, edit=lambda text: text):
+    """The committed spec on an edited copy of the sign-off's rows."""
     own = (ROOT / "signoff/tia.toml").read_text()
-    if "idd_iref" not in own:
-        own += rows
-    (tmp_path / "rows.toml").write_text(own)
+    edited = edit(own)
+    (tmp_path / "rows.toml").write_text(edited)
     return write_spec(tmp_path, spec_text(rows=f'rows = "{tmp_path / "rows.toml"}"'))
 
 
+def idd_iref_at(scales):
+    """An edit that gives the row idd_iref other IREF scales."""
+    def edit(text):
+        start = text.index('name   = "idd_iref"')
+        end = text.index("[[spec]]", start)
+        block = text[start:end]
+        changed = block.replace("iref_k = [0.9, 1.1]", f"iref_k = {scales}")
+        assert changed != block
+        return text[:start] + changed + text[end:]
+    return edit
+
+
 def test_iref_rows_are_read_with_their_scales(tmp_path):
-    spec = size.load_spec(spec_with_rows(tmp_path, IREF_ROWS), root=ROOT)
+    spec = size.load_spec(spec_with_rows(tmp_path), root=ROOT)
     scaled = {row.name: row.scales for row in spec.rows if row.scales != (1.0,)}
     assert scaled == {"idd_iref": (0.9, 1.1), "bw_iref": (0.9, 1.1), "thd_iref": (0.9, 1.1)}
-    assert spec.spare == ()
     assert spec.scales == (1.0, 0.9, 1.1)
 
 
 @pytest.mark.parametrize("scales", ["[]", '["high"]', "[0.9, -1.1]"])
 def test_bad_iref_scale_is_refused(tmp_path, scales):
-    rows = IREF_ROWS.replace("iref_k = [0.9, 1.1]}\n\n[[spec]]\nname   = \"bw_iref\"",
-                             f"iref_k = {scales}}}\n\n[[spec]]\nname   = \"bw_iref\"")
-    assert rows != IREF_ROWS
     with pytest.raises(size.SizeError, match="idd_iref at.iref_k"):
-        size.load_spec(spec_with_rows(tmp_path, rows), root=ROOT)
+        size.load_spec(spec_with_rows(tmp_path, idd_iref_at(scales)), root=ROOT)
 
 
-def test_margin_waiting_for_its_row_must_still_be_a_margin(tmp_path):
-    text = spec_text(bw_iref="bw_iref   = {more = 0.1}")
-    spec = size.load_spec(SPEC, root=ROOT)
-    if "bw_iref" in {row.name for row in spec.rows}:
-        pytest.skip("the sign-off holds bw_iref, so the committed margin is a row's")
-    with pytest.raises(size.SizeError, match="margin of bw_iref"):
+def test_margin_of_no_row_is_refused(tmp_path):
+    text = spec_text(idd_iref="idd_iref  = {part = 0.0}\nidd_ireff = {part = 0.0}")
+    with pytest.raises(size.SizeError, match="idd_ireff"):
         size.load_spec(write_spec(tmp_path, text), root=ROOT)
 
 
+@pytest.mark.parametrize("changes, message", [
+    ({"loop_step": ""}, "no model of loop.step_settle_pct"),
+    ({"loop_step": 'loop_step = ""'}, "reason in words"),
+    ({"loop_step": "loop_step = 3"}, "reason in words"),
+    ({"loop_step": 'loop_step = "judged by the sign-off"\nbw = "modelled"'}, "sizing models ac.bw_ghz"),
+    ({"loop_step": 'loop_step = "judged by the sign-off"\nloop_gain = "no such row"'}, "loop_gain"),
+])
+def test_bad_unmodelled_rows_are_refused(tmp_path, changes, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.load_spec(write_spec(tmp_path, spec_text(**changes)), root=ROOT)
+
+
 def test_iref_rows_are_judged_at_their_scales(tmp_path):
-    spec = size.load_spec(spec_with_rows(tmp_path, IREF_ROWS), root=ROOT)
+    spec = size.load_spec(spec_with_rows(tmp_path), root=ROOT)
     search = size.Search(spec, log=lambda line: None)
     core = search.blank(0.15, 8, 8)
     biases = search.biases(core, search.sizes(core, 12))
