@@ -14,14 +14,17 @@ from wenrix.netlist import load_sizing
 ROOT   = Path(__file__).resolve().parents[1]
 SPEC   = ROOT / "specs/tia.toml"
 SIZING = ROOT / "views/tia/sizing.json"
-DECK   = ROOT / "tests/cases/rail_state_op.sp"
+DECK   = ROOT / "benches/op.sp"
 
-# The bias inverter is made of the core's own 5 um fingers, as the tables are,
-# and the model reads the bias source's triode from the tables' V_DS grid.
-# Against the schematic, V_Y and VDDA are held to this much and the supply
-# current to this share.
-RAIL_TOLERANCE   = 0.015     # V
-SUPPLY_TOLERANCE = 0.15
+# The committed bias inverter is made of the core's own 5 um fingers, as the
+# tables are, and the model reads the bias source's triode from the tables'
+# V_DS grid. Against op.sp, its V_Y and VDDA are held to this much and its
+# supply current to this share. The hand-sized rail of 356cac0 had a narrow
+# single-finger bias inverter in another model bin, and takes the wider
+# tolerance.
+RAIL_TOLERANCE   = 0.006     # V
+SUPPLY_TOLERANCE = 0.05
+HAND_TOLERANCE   = 0.015     # V
 
 
 @pytest.fixture(scope="module")
@@ -212,25 +215,25 @@ def test_hand_sized_rail_against_its_schematic(search, point):
     v_y, vdda = HAND[point]
     print(f"{point[0]} {point[1]:g} C: V_Y {model.v_y:.4f} / {v_y:.4f} V, "
           f"VDDA {model.vdda:.4f} / {vdda:.4f} V (model / ngspice)")
-    assert abs(model.v_y - v_y) < RAIL_TOLERANCE
-    assert abs(model.vdda - vdda) < RAIL_TOLERANCE
+    assert abs(model.v_y - v_y) < HAND_TOLERANCE
+    assert abs(model.vdda - vdda) < HAND_TOLERANCE
 
 
 @pytest.fixture(scope="module")
 def schematic(search, tmp_path_factory):
-    """The committed tia in ngspice at tt 27 C and ss -40 C, IREF at 1 and
-    1.1 times the law."""
+    """benches/op.sp on the committed tia at tt 27 C and ss -40 C, IREF at 1
+    and 1.1 times the law."""
     folder = tmp_path_factory.mktemp("rail")
     cells = [ROOT / "views/tia" / f"{cell}.spice" for cell in ("tia_core", "tia_rail", "tia")]
-    netlist = "\n".join(path.read_text() for path in cells + [ROOT / "views/bgr/iref_law.spice"])
+    netlist = "\n".join(path.read_text() for path in cells)
     runs = [(corner, temp, scale) for corner, temp in sorted(HAND) for scale in (1.0, 1.1)]
 
     def one(run):
         corner, temp, scale = run
         entry = search.spec.corners[corner]
         text = simulate.deck(search.spec.kit, corner, temp, entry["vdd"], entry["params"], netlist, DECK,
-                             {"iref_k": scale})
-        return simulate.run(text, folder / f"{corner}_{temp:g}_{scale:g}")
+                             {"gain": 3, "iref_k": scale})
+        return simulate.run(text, folder / f"{corner}_{temp:g}_{scale:g}", root=ROOT)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return dict(zip(runs, pool.map(one, runs)))
@@ -242,12 +245,12 @@ def test_rail_state_and_vdda_against_the_schematic(search, chosen, schematic, po
     model = operate(search, design, sizes, point)
     measured = schematic[(*point, 1.0)]
     judged = schematic[(*point, 1.1)]
-    state = rail.REGULATING if search.spec.corners[point[0]]["vdd"] - judged["v_y"] >= 0.2 else rail.TRIODE
-    idd = size.supply_ma(search.spec, model) - search.spec.rail["bandgap_ma"]
-    print(f"{point[0]} {point[1]:g} C: V_Y {model.v_y:.4f} / {measured['v_y']:.4f} V, "
-          f"VDDA {model.vdda:.4f} / {measured['vdda']:.4f} V, idd {idd:.4f} / {measured['idd_ma']:.4f} mA, "
-          f"{model.state} / {state} (model / ngspice)")
-    assert abs(model.v_y - measured["v_y"]) < RAIL_TOLERANCE
-    assert abs(model.vdda - measured["vdda"]) < RAIL_TOLERANCE
+    state = rail.REGULATING if judged["headroom_mv"] >= 200 else rail.TRIODE
+    idd = size.supply_ma(search.spec, model)
+    print(f"{point[0]} {point[1]:g} C: V_Y {model.v_y:.4f} / {measured['vy_v']:.4f} V, "
+          f"VDDA {model.vdda:.4f} / {measured['vdda_v']:.4f} V, idd {idd:.4f} / {measured['idd_ma']:.4f} mA, "
+          f"{model.state} / {state} (model / op.sp)")
+    assert abs(model.v_y - measured["vy_v"]) < RAIL_TOLERANCE
+    assert abs(model.vdda - measured["vdda_v"]) < RAIL_TOLERANCE
     assert abs(idd - measured["idd_ma"]) < SUPPLY_TOLERANCE * measured["idd_ma"]
     assert model.state == state
