@@ -2,6 +2,7 @@
 # tests/test_rail.py        rail model: states, pass fingers and the schematic
 # ==============================================================================
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -254,3 +255,62 @@ def test_rail_state_and_vdda_against_the_schematic(search, chosen, schematic, po
     assert abs(model.vdda - measured["vdda_v"]) < RAIL_TOLERANCE
     assert abs(idd - measured["idd_ma"]) < SUPPLY_TOLERANCE * measured["idd_ma"]
     assert model.state == state
+
+
+# ------------------------------------------------------------------------------
+# Loop crossover by hand
+# ------------------------------------------------------------------------------
+
+# The loop gain between the amplifier's dominant pole and its crossover is
+# gm_pair / (2 pi f C_c) through the Miller-compensated amplifier, times the
+# pass device as a common-source stage into the core's supply conductance and
+# the decoupling: gm_pass / |g_out + j 2 pi f C_dec|. The MOS capacitor is
+# taken at the gate capacitance per area of the tables' longest nfet finger at
+# VDDA. Its crossover is held against loop.sp on the schematic to this share.
+CROSSOVER_TOLERANCE = 0.2
+
+
+def crossover(gm_pair, gm_pass, g_out, miller, decoupling):
+    def gain(f):
+        return gm_pair / (2 * math.pi * f * miller) * gm_pass / abs(complex(g_out, 2 * math.pi * f * decoupling))
+
+    low, high = 1e3, 1e11
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    return low
+
+
+def test_crossover_helper_on_a_single_pole():
+    """With no decoupling the crossover is gm_pair gm_pass / (g_out 2 pi C_c)."""
+    f = crossover(1e-4, 2e-3, 2e-3, 1e-12, 0.0)
+    assert f == pytest.approx(1e-4 / (2 * math.pi * 1e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("point", [("tt", 27.0), ("ff", 125.0)])
+def test_loop_crossover_against_a_hand_estimate(search, chosen, tmp_path, point):
+    design, sizes = chosen
+    sizing = load_sizing(SIZING)
+    corner, temp = point
+    entry = search.spec.corners[corner]
+    netlist = "\n".join((ROOT / "views/tia" / f"{cell}.spice").read_text() for cell in ("tia_core", "tia_rail"))
+    figures = {}
+    for deck in ("tests/cases/rail_loop_op.sp", "benches/loop.sp"):
+        text = simulate.deck(search.spec.kit, corner, temp, entry["vdd"], entry["params"], netlist, ROOT / deck,
+                             {"iref_k": 1.0})
+        figures.update(simulate.run(text, tmp_path / Path(deck).stem, root=ROOT))
+
+    condition = search.points[point]
+    tables = condition.tables
+    _, slope = rail.inverter_draw(condition, design, figures["vdda_v"])
+    g_out = 2 * slope + figures["gds_pass"]
+    nfet = tables.device("nfet_01v8")
+    longest = nfet.l[-1]
+    per_area = nfet.quantities(longest, figures["vdda_v"], 0.05, 0.0)["cgg"] / (nfet.w * longest)
+    mos = sizing["rail"]["decoupling"]["mos"]
+    mim = sizing["rail"]["decoupling"]["mim"]
+    decoupling = mim["count"] * tables.mim(mim["w"]) + per_area * mos["w"] * mos["l"] * mos["fingers"]
+    miller = tables.mim(sizing["rail"]["miller"]["w"])
+    hand = crossover(figures["gm_pair"], figures["gm_pass"], g_out, miller, decoupling) / 1e6
+    print(f"{corner} {temp:g} C: crossover {hand:.2f} MHz by hand, {figures['fc_mhz']:.2f} MHz in loop.sp")
+    assert hand == pytest.approx(figures["fc_mhz"], rel=CROSSOVER_TOLERANCE)
