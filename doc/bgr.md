@@ -100,6 +100,22 @@ The limits are a VREF window of 1.15 to 1.30 V, ±10 % on IREF, 0.1 mA of supply
 
 The start-up bench prints a settling time only when the final VREF and IREF of the ramp equal the DC solution's within 0.5 %. The peak supply current during the ramp was 0.46 mA at ss −40 °C, from the start-up kick.
 
+The bandgap also biases the TIA block through the same 1 µs ramp in benches/ramp.sp, with the bgr schematic driving tia_rail and tia_core, dark at code 3. The own rows ramp (final VDDA and core current against the DC solution, at most 0.5 %) and ramp_over (VDDA's peak over its final value, at most 50 mV) are held on the schematic, and stand in signoff/pending by name for the missing bgr layout. The figures below are from `signoff run signoff/bgr.toml` on the tree of commit 58e80b9.
+
+| Corner | T (°C) | Final state error (%) | VDDA over final (mV) | Peak supply current (mA) |
+|---|---|---|---|---|
+| tt | −40 | 8e-8 | 5e-8 | 1.054 |
+| tt | 27 | 7e-8 | 1e-7 | 0.472 |
+| tt | 125 | 4e-9 | 5e-8 | 1.088 |
+| ss | −40 | 3e-8 | 1e-7 | 1.098 |
+| ss | 27 | 4e-8 | 2e-7 | 1.008 |
+| ss | 125 | 1e-7 | 3e-7 | 1.167 |
+| ff | −40 | 1e-7 | 2e-7 | 1.024 |
+| ff | 27 | 9e-10 | 8e-9 | 0.566 |
+| ff | 125 | 2e-8 | 5e-8 | 1.035 |
+
+VDDA rises without overshoot at every point, because the amplifier's reference is V_Y through an RC low-pass (doc/tia.md, section 1) and the pass gate is held at VDD until IREF flows. The peak supply current stays below the block's 6 mA limit.
+
 The predictions of the sizing are compared with the same run at tt below.
 
 | T (°C) | VREF predicted (V) | VREF simulated (V) | IREF − law predicted (%) | simulated (%) |
