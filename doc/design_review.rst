@@ -88,8 +88,11 @@ The findings R1 to R13 are listed below.
      - IREF spans 0.57 to 1.95 of its typical value, and the rail saturates at the cold corners.
      - medium
      - IREF taken from the bgr schematic, and the core sized to meet every row with a saturated rail.
-     - Not built. The benches feed VDDA from an ideal source until the rail exists, and the idd row stays
-       pending.
+     - Built in the block tia. `wenrix size tia` evaluates the rail at every corner and temperature with
+       IREF from the law on the tables' res_xhigh_po, and at 0.9 and 1.1 times it, and writes each point's
+       state to views/tia/sizing.json (rail_states). op.sp prints V_Y, VDDA and the headroom on the extracted
+       tia at every corner and temperature, and the binding rows hold there (doc/tia.md, sections 4 and 5,
+       run of commit dcd99f4). The cold corners sit in the triode band rather than saturated (V1).
    * - R9
      - R_F of res_high_po is 0.83 of nominal at ff −40 °C, 1.65 dB against a 1.5 dB margin.
      - high
@@ -108,7 +111,13 @@ The findings R1 to R13 are listed below.
      - A single-stage error amplifier leaves the saturated rail sagging, and THD rises from 4.2 to 11 %.
      - high
      - A two-stage error amplifier that swings to VSS, and a pass device sized with its gate at VSS.
-     - Not built. The bias rail's issue adds the loop bench.
+     - Built in tia_rail: an NMOS pair with an lvt PMOS mirror, an lvt PMOS second stage with an NMOS
+       sink, Miller compensation with a zero resistor, and a pass device of 8 fingers that drops 18.9 mV
+       with its gate at VSS at the ss −40 °C dark load. The own rows loop_pm (at least 45°) and
+       loop_step hold on the extracted cells at every corner and temperature at IREF 0.9, 1 and 1.1 times
+       the law (least margin 55.96° at ff 27 °C, 0.9), and thd holds at ss −40 °C on the extracted tia
+       with its regulator (3.20 %, 3.50 % at 0.9 times the law). Stability into the saturated state was
+       checked on the schematic only (V1).
    * - R12
      - Halving the input width may not fail bandwidth once distortion sets the current.
      - high
@@ -142,8 +151,13 @@ They are listed below with what the design now does about each.
        rail's movement.
      - The rail loop gets a gating bench on the extracted tia at every corner and temperature: loop phase
        margin of at least 45° and the VDDA response to a load step over several loop time constants.
-     - Not built. The regulator does not exist yet, and the rule stands in the pending row of idd, the
-       row that the rail will close.
+     - Built. benches/loop.sp breaks the loop at FB on the extracted tia_core and tia_rail, joined in the
+       bench as in the top cell, prints the margin at the first unity crossing (no crossing is an error)
+       and the VDDA response to a load step of 10 % of the dark load over 30 loop time constants. The own
+       rows loop_pm and loop_step gate at every corner, temperature and IREF scale. tests/test_rail.py
+       holds the crossover within 20 % of a hand estimate at tt 27 °C and ff 125 °C (12.08 against 11.22
+       MHz and 16.51 against 15.02 MHz on the schematic). The top cell's wiring between the two cells is
+       not in the loop bench.
    * - S2
      - A bias chain that starts into a wrong state (VREF held at 0.6 V) counts as settled, since the
        start-up figure is measured against the bench's own final value.
@@ -153,7 +167,10 @@ They are listed below with what the design now does about each.
        departure from the DC solution, and prints no settling time above 0.5 %; the own row start holds it
        to 0.5 % at every corner and temperature. tests/test_bgr_benches.py runs the bench on a stand-in
        that settles at 0.6 V against a DC solution of 1.2 V and finds no settling time. The ramp with bgr
-       driving tia comes with the regulated rail and stands in the pending row bgr_startup.
+       driving tia is benches/ramp.sp under signoff/bgr.toml: the own row ramp holds the final VDDA and
+       core current to 0.5 % of the DC solution, on the schematic at every corner and temperature (at
+       most 1.5e-7 % in the run of commit 58e80b9), pending by name as bgr:spec:ramp for the missing bgr
+       layout.
    * - S3
      - Only code 3 has a limit, so legs that leave codes 1 and 2 within 0.3 dB of code 3 pass every row.
      - The project's own row gain_step in signoff/tia.toml: midband Z_T rises by at least 2 dB from each
@@ -189,9 +206,10 @@ listed below in the form of section 2.
        bandgap's own rows hold it within ±10 % of that law and within the budget.
      - Half built. signoff/bgr.toml holds the rows iref (±10 % of the law, measured beside the law's
        stand-in views/bgr/iref_law.spice) and idd (0.1 mA with IREF) on the bgr schematic at every corner
-       and temperature; the worst are 3.36 % and 0.081 mA at ff 125 °C (doc/bgr.md, section 5). The TIA
-       benches still feed VDDA from an ideal 1.75 V source and have no IREF pin, and take the stand-in
-       with the regulated rail. tia:spec:idd* stays pending until then.
+       and temperature; the worst are 3.36 % and 0.081 mA at ff 125 °C (doc/bgr.md, section 5). Every TIA
+       bench supplies VDD only, takes IREF from the stand-in times iref_k and draws the 0.1 mA budget
+       from VDD, and op.sp closes the idd row. tests/test_bgr_benches.py holds the stand-in's IREF within
+       3 % of the bgr schematic's at tt 27 °C (20.010 against 20.336 µA).
    * - R15
      - The bandgap's locked limits hold stretch rows only, so a bandgap sign-off built on them alone ends
        in an error for want of a measured binding row.
@@ -221,9 +239,11 @@ listed below in the form of section 2.
      - A third rail state in the model. The rail regulates only where VDD − V_Y is at least 200 mV at
        IREF + 10 % (about 0.36 mA per inverter at tt 27 °C for this core). op.sp prints the headroom, and
        own rows run at 0.9 and 1.1 times the law.
-     - Not built. The rail, its regulator and op.sp, with the headroom figure and the rows at 0.9 and 1.1
-       times IREF, come with the issue of the regulated rail and the whole tia block. tia:spec:idd* stays
-       pending until then.
+     - Built. rail.py models the three states, op.sp prints the headroom, and the own rows idd_iref,
+       bw_iref and thd_iref run at 0.9 and 1.1 times the law. With IREF 10 % high the extracted headroom
+       is 206 mV at tt 27 °C and 212 mV at ff −40 °C, so both regulate, and 50 to 131 mV at ss −40 °C,
+       tt −40 °C and ss 27 °C, which sit in the triode band (doc/tia.md, section 4). tests/test_rail.py
+       holds the model's state, V_Y and VDDA against op.sp at tt 27 °C and ss −40 °C.
    * - B3
      - The overshoot cap of VDD − 0.1 V, 1.70 V, lies below the saturated rail of 1.72 to 1.75 V at
        ss −40 °C, ss 27 °C and tt −40 °C, and the ramp bench printed final values only. Unless the pass
@@ -233,16 +253,106 @@ listed below in the form of section 2.
      - Overshoot is measured from the final VDDA and held to 50 mV. The ramp bench prints the peak VDDA
        over its final value and the peak supply current, and the pass gate is held off until the bias is
        valid.
-     - Not built. signoff/bgr.toml and the bandgap's own start-up bench exist, and the bench prints the
-       peak supply current of the ramp (0.46 mA at ss −40 °C, from the start-up kick). The ramp with tia
-       and the held-off pass gate come with the regulated rail, and stand in the pending row
-       bgr_startup.
+     - Built. A long PMOS keeper holds the pass gate at VDD until the mirror's sink carries current, and
+       the amplifier's reference is V_Y through an RC low-pass, so an IREF glitch at start-up does not
+       reach VDDA. The own row ramp_over of signoff/bgr.toml holds VDDA's peak over its final value to
+       50 mV, on the schematic at every corner and temperature: at most 3e-7 mV, with a peak supply
+       current of 0.47 to 1.17 mA (run of commit 58e80b9, doc/bgr.md, section 5). Pending by name as
+       bgr:spec:ramp_over for the missing bgr layout.
    * - B4
      - On the schematic at ss −40 °C, code 0, with 400 µA p-p at 100 MHz, THD rises from 1.26 % at a
        VDDA of 1.750 V to 3.80 % at 1.700 V, as the inverter current falls by about 10 % for every 10 mV.
      - low
      - The pass device is sized for about 20 mV of drop at the ss −40 °C dark load, the whole rail drop
        is budgeted within the 50 mV, and THD at ss −40 °C is signed off with the drawn regulator.
-     - Not built. The thd row will be judged on the extracted tia with its regulator, which comes with the
-       issue of the regulated rail and the whole tia block. Until then every bench feeds VDDA from the
-       ideal 1.75 V source, so no THD figure includes the rail's drop.
+     - The pass device takes the fewest fingers within 20 mV with its gate at VSS at the ss −40 °C dark
+       load (8 fingers, 18.9 mV). THD at ss −40 °C is judged on the extracted tia with its regulator:
+       3.20 %, and 3.50 % at 0.9 times the law (run of commit dcd99f4). The rail does not saturate there:
+       the bias source's triode sets VDD − VDDA at 54.9 mV, 4.9 mV over the plan's 50 mV budget (V1).
+
+5 Review of the regulated rail
+==============================
+
+The rail tia_rail and the top cell tia are a new topology, so one reviewer who had not seen them tried to
+break the schematic with worked cases and small ngspice runs, before the sizing picked the present core.
+The findings V1 to V7 are listed below in the form of section 2. Numbers marked hand-sized are from the
+first rail of commit 356cac0 (12 + 8 core fingers, a bias inverter of single 3 and 2 µm fingers); the
+others are from the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - No point saturates. At ss −40 °C the bias source runs in triode and sets the whole drop: VDD − V_Y
+       was 44.5 mV on the hand-sized rail, with a sigma of 6.0 mV over 30 mismatch samples, so about
+       62 mV at 3 sigma, against the plan's 50 mV for the saturated rail. A model that took these corners
+       as saturated would predict VDDA 25 mV high.
+     - medium
+     - The model and the documents take the cold corners as the triode band, as they are, and the pass
+       device is still sized for 20 mV with its gate at VSS. Doubling or tripling the reference and
+       source fingers at the same ratio cut VDD − V_Y at ss −40 °C only from 56 to 51 and 48 mV on the
+       schematic, so the source stays at 8 : 16 fingers. THD, which the budget protects, keeps its
+       margin.
+     - tests/test_rail.py holds the model's state and VDDA against op.sp at ss −40 °C (triode, within
+       6 mV). The extracted VDD − VDDA at ss −40 °C is 54.9 mV, and THD there is 3.20 % against 5 %
+       (doc/tia.md, sections 4 and 5).
+   * - V2
+     - Five of nine points lie in the triode band with IREF 10 % high on the hand-sized rail, tt 27 °C
+       among them, against the plan's hope that 0.36 mA per inverter would regulate there.
+     - low
+     - The sizing reports each point's state, and the datasheet gives them as they are.
+     - views/tia/sizing.json (rail_states) and doc/tia.md, section 4. In the present design tt 27 °C
+       and ff −40 °C regulate (206 and 212 mV extracted at IREF 1.1 times the law), and tt −40 °C,
+       ss −40 °C and ss 27 °C sit in the triode band.
+   * - V3
+     - The hand-sized bias inverter was one narrow finger of each device, 3 and 2 µm, in other model bins
+       than the core's 5 µm fingers: the core-to-bias current ratio ran from 16.6 to 23.5 against 20, and
+       its mismatch gave a core current sigma of 7.2 % at tt 27 °C.
+     - medium
+     - The bias inverter is made of the core's own 5 µm fingers, a quarter of each device (N = 4), and
+       the bias source's finger count sets the current instead of N.
+     - tests/test_rail.py: the model's V_Y within 6 mV and supply current within 5 % of op.sp on the
+       schematic at tt 27 °C and ss −40 °C (0.1 and 3.6 mV found). The mismatch of the present bias
+       inverter was not sampled again.
+   * - V4
+     - The tia cells gave multi-finger devices m but no mult, so a mismatch sample drew one finger's
+       spread for the whole device: the dark offset's sigma read 5.5 mV against 1.46 mV with mult.
+     - medium
+     - netlist.py renders mult = m on every multi-finger device of tia_core and tia_rail. LVS passes with
+       it.
+     - views/tia/tia_core.spice and tia_rail.spice; `signoff run signoff/tia.toml` passes lvs. The offset
+       row that reads it is not built yet (signoff/pending).
+   * - V5
+     - The transimpedance at ff −40 °C fell to 61.31 dBΩ on the rail, inside the 1.5 dB sizing margin, for a
+       core sized at a fixed 1.75 V.
+     - high
+     - The sizing evaluates every point at the rail's VDDA and picks the core again.
+     - The zt_high row after extraction: 61.60 dBΩ at ff −40 °C (doc/tia.md, section 5).
+   * - V6
+     - The reference filter set the start-up time: VDDA came within 5 mV only after 20 to 34 µs, and a
+       40 µs ramp bench would have failed the 0.5 % final state at ss 125 °C.
+     - low
+     - The filter resistor was halved to 10 µm, and the ramp bench runs 100 µs.
+     - The own row ramp: at most 1.5e-7 % on the schematic at every point (doc/bgr.md, section 5).
+   * - V7
+     - The cold corners follow VDD through the bias source's triode, so a supply 5 % low costs linearity:
+       THD at ss −40 °C, code 0, is 7.45 % at VDD = 1.71 V on the schematic of the present design.
+     - low
+     - None in the design. The specification holds VDD at 1.8 V, and the datasheet states it as a
+       condition of use.
+     - doc/tia.md, section 8, with the run that gave the figure.
+
+The reviewer also checked and found sound: the loop's margin over all nine points at IREF 0.9, 1 and 1.1
+times the law (63.8 to 88.0° on the schematics committed while the review ran) and into the saturated state with an extra load
+at ss −40 °C (89.7 and 105°); load steps of 100 µA and 1 mA; the amplifier's input range at ss −40 °C and
+ff 125 °C; the keeper's current of 1.2 to 1.6 µA and the pass gate's low level; power-up with IREF late,
+early, doubled for 4 µs and with ramps from 1 ns to 1 ms, with VDDA never above its final value; THD with
+the rail over 300 periods against the bench's three; and the supply current at every corner and scale. No
+layout or extraction was reviewed, the rail's noise was not simulated, and mismatch was sampled only at
+tt 27 °C and ss −40 °C on the hand-sized rail.
