@@ -407,17 +407,7 @@ VIEWS = {"tia_core": render_tia_core, "tia_rail": render_tia_rail, "tia": render
 
 
 def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    write_all([(path, text)])
 
 
 # ------------------------------------------------------------------------------
@@ -425,16 +415,22 @@ def write_atomic(path, text):
 # ------------------------------------------------------------------------------
 
 def write_all(files):
-    """Writes every (path, text) or none: each to a temporary name first."""
+    """Writes every (path, content) or none: each to a temporary name in its
+    own folder first, then all renamed. Content is text, or a function that
+    writes the file at the path it is given."""
     staged = []
     try:
-        for path, text in files:
+        for path, content in files:
             path = Path(path)
             path.parent.mkdir(parents=True, exist_ok=True)
-            handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+            handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=path.suffix, dir=path.parent)
             staged.append((temporary, path))
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
+            if callable(content):
+                os.close(handle)
+                content(temporary)
+            else:
+                with os.fdopen(handle, "w") as stream:
+                    stream.write(content)
             os.chmod(temporary, 0o644)
         for temporary, path in staged:
             os.replace(temporary, path)

@@ -2,14 +2,13 @@
 # wenrix/layout/tia.py        TIA block: tia_core beside tia_rail
 # ==============================================================================
 
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from wenrix.layout import rail, route, tia_core
 from wenrix.layout.tech import PIN, layer, new_layout
+from wenrix.netlist import write_all
 
 TOP = "tia"
 CORE_PINS = ("IN", "OUTP", "OUTN", "G1", "G0")
@@ -212,23 +211,10 @@ def write_gds(sizing, path):
         raise ValueError(f"{path.name} is the name of a cell's own GDS; name the top cell's file otherwise")
 
     drawn = build_all(sizing)
-    path.parent.mkdir(parents=True, exist_ok=True)
     # The switch is gds2_write_timestamps; see tia_core.write_gds.
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    written = []
-    try:
-        for name, target in [(TOP, path)] + list(cells.items()):
-            handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".gds", dir=target.parent)
-            os.close(handle)
-            written.append((temporary, target))
-            drawn[name][0].write(temporary, options)
-            os.chmod(temporary, 0o644)
-        for temporary, target in written:
-            os.replace(temporary, target)
-    except BaseException:
-        for temporary, _ in written:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
-        raise
-    return [target for _, target in written]
+    targets = [(TOP, path)] + list(cells.items())
+    write_all([(target, lambda temporary, name=name: drawn[name][0].write(temporary, options))
+               for name, target in targets])
+    return [target for _, target in targets]
