@@ -275,7 +275,8 @@ def test_check_runs_take_the_scale_of_the_worst_point():
     candidate = size.Candidate(design=None, current=0.0, step_db=3.0,
                                worst={"bw_iref": (("ss", -40.0, 3, 0.9), 1.2),
                                       "idd_iref": (("ff", 125.0, 0, 1.1), 1.0)})
-    assert size.check_runs(spec, candidate) == {("ac", "ss", -40.0, 3, 0.9): [rows[0]]}
+    assert size.check_runs(spec, candidate) == {("ac", "ss", -40.0, 3, 0.9): [rows[0]],
+                                                ("op", "ff", 125.0, 0, 1.1): [rows[1]]}
     assert size.bench_params(3, 0.9) == {"gain": 3, "iref_k": 0.9}
     assert size.bench_params(None, 1.0) == {"gain": 3, "iref_k": 1.0}
 

@@ -36,7 +36,7 @@ FIGURES = {
     "op.idd_ma":         "idd_ma",
 }
 BENCHES = {"ac": "benches/ac.sp", "noise": "benches/noise.sp", "steps": "benches/steps.sp",
-           "tran": "benches/tran.sp"}
+           "tran": "benches/tran.sp", "op": "benches/op.sp"}
 
 SPEC_KEYS = {
     "top":     {"limits", "rows", "tables", "margins", "unmodelled", "rail", "iref", "grid", "parts",
@@ -667,8 +667,9 @@ class Search:
         return [row for row in self.spec.rows if FIGURES[row.figure] == figure]
 
     def cores(self):
-        """(tt 27 C supply in mA, L, nfet fingers, pfet fingers, N) of every
-        core and N that the rail can bias, in rising order of current."""
+        """(tt 27 C supply in mA, L, nfet fingers, pfet fingers, source
+        fingers) of every core and bias source that the rail can bias, in
+        rising order of current."""
         grid = self.spec.grid
         found = []
         for l, nfet, pfet in itertools.product(grid["l"], grid["nfet_fingers"], grid["pfet_fingers"]):
@@ -687,7 +688,8 @@ class Search:
                     if sizes is None:
                         continue
                     operating = self.model(design, sizes, self.reference[:2]).solve(1.0)
-                except (tia.ModelError, TableError):
+                except (tia.ModelError, TableError) as error:
+                    self.log(f"  core {nfet}n/{pfet}p L {l:g}, source {output}: {error}")
                     continue
                 found.append((supply_ma(self.spec, operating), l, nfet, pfet, output))
         return sorted(found)
@@ -1155,7 +1157,8 @@ def size(spec, jobs=None, work=None, log=print):
             missed = [check for check in checks if not check["holds"]]
             log(f"  ngspice check of candidate {index}: "
                 + ("every row holds" if not missed else
-                   "; ".join(f"{check['row']} {check['ngspice']} at {check['corner']} {check['temp']:g} C"
+                   "; ".join(f"{check['row']} {check['ngspice']} at "
+                             f"{describe((check['corner'], check['temp'], check['gain'], check['iref_k']))}"
                              for check in missed)))
             if not missed:
                 chosen = candidate
@@ -1224,7 +1227,8 @@ def report(sizing, log=print):
     # rail
     entry = sizing["rail"]
     bias, device, zero = entry["bias"], entry["pass"], entry["zero"]
-    log(f"rail: N {entry['n']}, bias inverter {bias['nfet']['w']:g}/{bias['pfet']['w']:g} um, "
+    log(f"rail: N {entry['n']}, bias inverter {bias['nfet']['fingers']} + {bias['pfet']['fingers']} fingers, "
+        f"source {entry['source']['reference']} : {entry['source']['output']} fingers, "
         f"pass {device['fingers']} x {device['w']:g}/{device['l']:g} um ({sizing['pass_drop_mv']:g} mV "
         f"with the gate at VSS), zero resistor {zero['segments']} x {zero['l']:g} um")
     log(f"{'corner':<6} {'C':>5} {'IREF':>4} {'V_Y':>6} {'VDDA':>6} {'VDD-V_Y':>7} {'idd mA':>7} rail")
@@ -1243,6 +1247,5 @@ def report(sizing, log=print):
     log(f"Personick at tt 27 C, code 3: {personick['in_rms_ua']:.4f} uA rms "
         f"(b2 {personick['b2']:.3f}, b3 {personick['b3']:.3f}, both taken to f_noise)")
     for check in sizing["check"]:
-        scale = "" if check["iref_k"] == 1.0 else f", IREF {check['iref_k']:g} x law"
-        log(f"ngspice {check['row']:<10} {check['corner']} {check['temp']:g} C code {check['gain']}{scale}: "
-            f"model {check['model']}, ngspice {check['ngspice']}")
+        point = describe((check["corner"], check["temp"], check["gain"], check["iref_k"]))
+        log(f"ngspice {check['row']:<10} {point}: model {check['model']}, ngspice {check['ngspice']}")

@@ -27,7 +27,7 @@ The two halves are subcircuits of their own so that the loop bench can break the
 
 ## 3 Interface to the TIA
 
-The blocks meet at the IREF law of specs/tia.toml, section [iref]: IREF = 2 U_T ln 8 / R1(corner, T), with R1 the res_xhigh_po_1p41 that gives 20 µA at tt 27 °C. Its body length is 3.6065 µm. specs/bgr.toml names that file and takes the law from it, and the sizing writes the law's stand-in views/bgr/iref_law.spice, which the op bench uses to measure the law beside the bandgap and which the TIA's benches will use as their IREF source. The stand-in's resistor carries mult = 1e6, which only divides the kit's mismatch, so a mismatch sample compares the bandgap with the nominal law.
+The blocks meet at the IREF law of specs/tia.toml, section [iref]: IREF = 2 U_T ln 8 / R1(corner, T), with R1 the res_xhigh_po_1p41 that gives 20 µA at tt 27 °C. Its body length is 3.6065 µm. specs/bgr.toml names that file and takes the law from it, and the sizing writes the law's stand-in views/bgr/iref_law.spice, which the op bench uses to measure the law beside the bandgap and which every TIA bench uses as its IREF source, scaled by iref_k. The stand-in's resistor carries mult = 1e6, which only divides the kit's mismatch, so a mismatch sample compares the bandgap with the nominal law.
 
 In ngspice the kit's res_xhigh_po body is a voltage-dependent (behavioural) resistor, and ngspice drops its model's temperature coefficient, so only the heads follow temperature. The simulated law is therefore nearly PTAT, from 0.68 to 1.57 times its tt 27 °C value, and not the 0.57 to 1.95 of the plan, which assumed the model's −2.4e-3/K.
 
