@@ -266,12 +266,33 @@ def test_iref_rows_are_judged_at_their_scales(tmp_path):
     assert size.describe(point).endswith("IREF 1.1 x law")
 
 
+def test_unmodelled_rows_run_at_every_point():
+    loop = size.Row(name="loop_pm", figure="loop.pm_deg", bound=45.0, upper=False, margin={"add": 0.0},
+                    corners=("tt", "ff"), temps=(-40.0, 125.0), gains=(), scales=(0.9, 1.1))
+    spec = type("Spec", (), {"rows": [], "simulated": [loop]})()
+    candidate = size.Candidate(design=None, current=0.0, step_db=3.0)
+    runs = size.check_runs(spec, candidate)
+    assert len(runs) == 8
+    assert runs[("loop", "ff", 125.0, None, 1.1)] == [loop]
+    assert loop.holds(45.01) and not loop.holds(44.99)
+
+
+def test_unmodelled_row_without_a_check_bench_is_refused(tmp_path):
+    def edit(text):
+        return text + '\n[[spec]]\nname = "ripple"\nfigure = "psrr.ripple_db"\nmax = 1.0\n'
+    text = spec_text(loop_step='loop_step = "no model"\nripple = "no model"',
+                     rows=f'rows = "{tmp_path / "rows.toml"}"')
+    (tmp_path / "rows.toml").write_text(edit((ROOT / "signoff/tia.toml").read_text()))
+    with pytest.raises(size.SizeError, match="no bench psrr"):
+        size.load_spec(write_spec(tmp_path, text), root=ROOT)
+
+
 def test_check_runs_take_the_scale_of_the_worst_point():
     rows = [size.Row(name="bw_iref", figure="ac.bw_ghz", bound=1.0, upper=False, margin={"part": 0.1},
                      corners=("ss",), temps=(-40.0,), gains=(3,), scales=(0.9, 1.1)),
             size.Row(name="idd_iref", figure="op.idd_ma", bound=6.0, upper=True, margin={"part": 0.0},
                      corners=("ff",), temps=(125.0,), gains=(0,), scales=(0.9, 1.1))]
-    spec = type("Spec", (), {"rows": rows})()
+    spec = type("Spec", (), {"rows": rows, "simulated": []})()
     candidate = size.Candidate(design=None, current=0.0, step_db=3.0,
                                worst={"bw_iref": (("ss", -40.0, 3, 0.9), 1.2),
                                       "idd_iref": (("ff", 125.0, 0, 1.1), 1.0)})

@@ -36,7 +36,7 @@ FIGURES = {
     "op.idd_ma":         "idd_ma",
 }
 BENCHES = {"ac": "benches/ac.sp", "noise": "benches/noise.sp", "steps": "benches/steps.sp",
-           "tran": "benches/tran.sp", "op": "benches/op.sp"}
+           "tran": "benches/tran.sp", "op": "benches/op.sp", "loop": "benches/loop.sp"}
 
 SPEC_KEYS = {
     "top":     {"limits", "rows", "tables", "margins", "unmodelled", "rail", "iref", "grid", "parts",
@@ -145,7 +145,8 @@ class Spec:
     grid: dict
     parts: dict
     allowance: tia.Allowance
-    unmodelled: dict = field(default_factory=dict)   # row -> why only the sign-off judges it
+    unmodelled: dict = field(default_factory=dict)   # row -> why the model cannot compute it
+    simulated: list = field(default_factory=list)    # those rows, judged in the ngspice check alone
 
     @property
     def conditions(self):
@@ -295,31 +296,15 @@ def load_spec(path, kit_name="sky130", root=None):
     corners = read_corners(limits, limits_path, kit_name, TIA_PARAMS)
 
     # margins and rows; a row that the model cannot compute is named in
-    # [unmodelled] with its reason and left to the sign-off
+    # [unmodelled] with its reason and judged in the ngspice check alone
     margins = section(data, "margins", path)
     unmodelled = data.get("unmodelled", {})
     if not isinstance(unmodelled, dict) or not all(isinstance(reason, str) and reason.strip()
                                                    for reason in unmodelled.values()):
         raise SizeError(f"{path}: [unmodelled] takes a row name and its reason in words")
-    rows = []
-    skipped = set()
-    for entry in limits.get("spec", []) + own.get("spec", []):
-        if entry.get("stretch"):
-            continue
-        name, figure = entry.get("name"), entry.get("figure")
-        if name in unmodelled:
-            if figure in FIGURES:
-                raise SizeError(f"{path}: row {name} is in [unmodelled], but the sizing models {figure}")
-            skipped.add(name)
-            continue
-        if figure not in FIGURES:
-            raise SizeError(f"row {name}: the sizing has no model of {figure}")
-        if name not in margins:
-            raise SizeError(f"{path}: [margins] has no entry for row {name}")
-        margin = margins[name]
-        if not isinstance(margin, dict) or len(margin) != 1 or next(iter(margin)) not in ("add", "part"):
-            raise SizeError(f"{path}: margin of {name} must be {{add = x}} or {{part = x}}")
-        number(next(iter(margin.values())), f"margin of {name}", path, positive=False)
+
+    def row_of(entry, margin):
+        name = entry.get("name")
         if ("min" in entry) == ("max" in entry):
             raise SizeError(f"row {name}: the sizing takes a row with exactly one of min and max")
         at = entry.get("at", {})
@@ -330,14 +315,37 @@ def load_spec(path, kit_name="sky130", root=None):
         scales = (1.0,)
         if "iref_k" in at:
             scales = tuple(numbers(at["iref_k"], f"row {name} at.iref_k", rows_path))
-        rows.append(Row(name=name, figure=figure, bound=float(entry.get("min", entry.get("max"))),
-                        upper="max" in entry, margin=dict(margin), corners=row_corners, temps=temps,
-                        gains=tuple(int(gain) for gain in at.get("gain", [])), unit=entry.get("unit", ""),
-                        scales=scales))
+        return Row(name=name, figure=entry.get("figure"), bound=float(entry.get("min", entry.get("max"))),
+                   upper="max" in entry, margin=dict(margin), corners=row_corners, temps=temps,
+                   gains=tuple(int(gain) for gain in at.get("gain", [])), unit=entry.get("unit", ""),
+                   scales=scales)
+
+    rows, simulated = [], []
+    for entry in limits.get("spec", []) + own.get("spec", []):
+        if entry.get("stretch"):
+            continue
+        name, figure = entry.get("name"), entry.get("figure")
+        if name in unmodelled:
+            if figure in FIGURES:
+                raise SizeError(f"{path}: row {name} is in [unmodelled], but the sizing models {figure}")
+            if figure.split(".")[0] not in BENCHES:
+                raise SizeError(f"{path}: row {name} is in [unmodelled], but the check has no bench "
+                                f"{figure.split('.')[0]}")
+            simulated.append(row_of(entry, {"add": 0.0}))
+            continue
+        if figure not in FIGURES:
+            raise SizeError(f"row {name}: the sizing has no model of {figure}")
+        if name not in margins:
+            raise SizeError(f"{path}: [margins] has no entry for row {name}")
+        margin = margins[name]
+        if not isinstance(margin, dict) or len(margin) != 1 or next(iter(margin)) not in ("add", "part"):
+            raise SizeError(f"{path}: margin of {name} must be {{add = x}} or {{part = x}}")
+        number(next(iter(margin.values())), f"margin of {name}", path, positive=False)
+        rows.append(row_of(entry, margin))
     extra = set(margins) - {row.name for row in rows}
     if extra:
         raise SizeError(f"{path}: [margins] names rows that no limits file holds: {', '.join(sorted(extra))}")
-    stale = set(unmodelled) - skipped
+    stale = set(unmodelled) - {row.name for row in simulated}
     if stale:
         raise SizeError(f"{path}: [unmodelled] names rows that no limits file holds: {', '.join(sorted(stale))}")
     if not rows:
@@ -371,7 +379,7 @@ def load_spec(path, kit_name="sky130", root=None):
                                  for key, value in wiring.items()})
     return Spec(path=path, kit=kit_name, tables=root / data["tables"], corners=corners, rows=rows,
                 rail=rail, iref=iref, grid=grid, parts=parts, allowance=allowance,
-                unmodelled=dict(unmodelled))
+                unmodelled=dict(unmodelled), simulated=simulated)
 
 
 # ------------------------------------------------------------------------------
@@ -932,7 +940,8 @@ def describe(point):
 # ------------------------------------------------------------------------------
 
 def check_runs(spec, candidate):
-    """One bench run at the worst point of each row, shared where they meet."""
+    """One bench run at the worst point of each modelled row, and at every
+    point of each row that only the check judges, shared where they meet."""
     runs = {}
     for row in spec.rows:
         if row.bench not in BENCHES:
@@ -941,6 +950,10 @@ def check_runs(spec, candidate):
         corner, temp, code, scale = point
         key = (row.bench, corner, temp, code, scale)
         runs.setdefault(key, []).append(row)
+    for row in spec.simulated:
+        for corner, temp, code, scale in itertools.product(row.corners, row.temps, row.gains or (None,),
+                                                           row.scales):
+            runs.setdefault((row.bench, corner, temp, code, scale), []).append(row)
     return runs
 
 
@@ -1005,8 +1018,9 @@ def simulate_candidate(search, candidate, folder, jobs):
         for row in rows:
             name = row.figure.split(".")[1]
             value = figures.get(name, math.nan)
+            model = candidate.worst.get(row.name)
             checks.append({"row": row.name, "corner": corner, "temp": temp, "gain": code, "iref_k": scale,
-                           "model": round(candidate.worst[row.name][1], 4),
+                           "model": round(model[1], 4) if model else None,
                            "ngspice": round(value, 4) if math.isfinite(value) else None,
                            "holds": row.holds(value)})
     return checks
@@ -1140,7 +1154,7 @@ def size(spec, jobs=None, work=None, log=print):
     """Sizes the core and its rail; returns the sizing dictionary. Nothing is written here."""
     search = Search(spec, log)
     for name, reason in spec.unmodelled.items():
-        log(f"  row {name}: left to the sign-off, {reason}")
+        log(f"  row {name}: judged in the ngspice check alone, {reason}")
     feasible, closest = search.run()
     if not feasible:
         if closest is None:
@@ -1248,4 +1262,5 @@ def report(sizing, log=print):
         f"(b2 {personick['b2']:.3f}, b3 {personick['b3']:.3f}, both taken to f_noise)")
     for check in sizing["check"]:
         point = describe((check["corner"], check["temp"], check["gain"], check["iref_k"]))
-        log(f"ngspice {check['row']:<10} {point}: model {check['model']}, ngspice {check['ngspice']}")
+        model = "none" if check["model"] is None else check["model"]
+        log(f"ngspice {check['row']:<10} {point}: model {model}, ngspice {check['ngspice']}")

@@ -2,7 +2,7 @@
 
 ## 1 Method
 
-`wenrix size tia --spec specs/tia.toml` turns the specification into the sizes of tia_core and of its rail tia_rail and writes them, with the predicted figures of every corner, temperature and gain code, to views/tia/sizing.json. The spec names the limits file and the rows file that the sign-off reads, so the corners, bench conditions and limits are given once. It adds the margins of each binding row, the rows that the model cannot compute with the reason for each, the rail, the IREF law, the search grid, the fixed parts and a wiring allowance. A user with another photodiode writes another limits file and spec. A spec that is missing, garbled or partial, asks for another kit than its limits file or another rail mode than regulated, or holds a row that the model cannot compute without naming it in [unmodelled], is refused with a one-line error, and no file is written. [unmodelled] names loop_pm and loop_step, because the model holds no dynamics of the rail loop. The sign-off judges both with benches/loop.sp on the extracted block.
+`wenrix size tia --spec specs/tia.toml` turns the specification into the sizes of tia_core and of its rail tia_rail and writes them, with the predicted figures of every corner, temperature and gain code, to views/tia/sizing.json. The spec names the limits file and the rows file that the sign-off reads, so the corners, bench conditions and limits are given once. It adds the margins of each binding row, the rows that the model cannot compute with the reason for each, the rail, the IREF law, the search grid, the fixed parts and a wiring allowance. A user with another photodiode writes another limits file and spec. A spec that is missing, garbled or partial, asks for another kit than its limits file or another rail mode than regulated, or holds a row that the model cannot compute without naming it in [unmodelled], is refused with a one-line error, and no file is written. [unmodelled] names loop_pm and loop_step, because the model holds no dynamics of the rail loop. The ngspice check of section 3 runs benches/loop.sp at every point of both rows and holds them to their limits, and the sign-off judges them again on the extracted block.
 
 The model is evaluated at each corner and temperature that a row asks for (tt, ss and ff at −40, 27 and 125 °C), with IREF on the law and, for the rows idd_iref, bw_iref and thd_iref, at 0.9 and 1.1 times the law. The IREF law is 2 U_T ln 8 / R1, with R1 a res_xhigh_po of the length that gives 20 µA at tt 27 °C, so IREF follows the sheet resistance of each corner and the temperature (doc/bgr.md, section 3). At each point the rail model of section 5 gives VDDA and the rail's state. The inverter's dark trip point is solved from the tables at that VDDA, where I_n equals I_p with input and output tied. Its gm, gds, C_gg, C_gd, C_dg, C_dd and S_id at that bias enter a nodal model of each half, together with these parts:
 
@@ -29,11 +29,11 @@ The core grid holds L = 0.15 µm and 4 to 16 nfet fingers with 8 to 32 pfet fing
 3. Each feedback capacitor, from code 3 down, takes the smallest side of the grid (none, 1.5 to 3.0 µm) that holds the peaking row with its 0.3 dB margin at that code.
 4. Every binding row is judged at its worst corner, temperature, gain code and IREF scale with its margin: zt_high 1.5 dB, bw and bw_iref 10 %, peaking 0.3 dB, noise 20 %, thd and thd_iref 1 point, gain_step 0.5 dB, idd and idd_iref 0.
 
-The first four candidates that meet every row are kept, at most one from each pair. They are simulated in ngspice in that order until one holds every row with its margin. Each row is run at its worst point on the three schematics rendered from the candidate's sizes (tia_core with the wiring allowance added as capacitors and a gate resistor, tia_rail and the top cell tia). The benches drive the block from VDD with IREF from the law's stand-in, and each run takes its gain code and IREF scale as the parameters gain and iref_k. Each run has one thread, and as many runs go at once as there are cores unless --jobs sets fewer. The check runs ac.sp, noise.sp, steps.sp, tran.sp and op.sp. Where no candidate meets every row, the command ends with a one-line error that names the row and the figure of the closest candidate, and writes nothing.
+The first four candidates that meet every row are kept, at most one from each pair. They are simulated in ngspice in that order until one holds every row with its margin. Each row is run at its worst point on the three schematics rendered from the candidate's sizes (tia_core with the wiring allowance added as capacitors and a gate resistor, tia_rail and the top cell tia). The benches drive the block from VDD with IREF from the law's stand-in, and each run takes its gain code and IREF scale as the parameters gain and iref_k. Each run has one thread, and as many runs go at once as there are cores unless --jobs sets fewer. The check runs ac.sp, noise.sp, steps.sp, tran.sp and op.sp at each modelled row's worst point, and loop.sp at all 27 points of loop_pm and loop_step (nine corners and temperatures at IREF 0.9, 1 and 1.1 times the law), with no margin, since these rows have no model to move a margin from. Where no candidate meets every row, the command ends with a one-line error that names the row and the figure of the closest candidate, and writes nothing.
 
 ## 4 Chosen candidate
 
-The run below is `wenrix size tia --jobs 3` on the tree of commit 99f06d3. It took 56 s on an 8-core machine, and the sizing.json that it wrote is equal, byte for byte, to views/tia/sizing.json. The run of the same search on commit 4a7e90b, before op.sp joined the check, chose the same sizes.
+The run below is `wenrix size tia --jobs 3` on the tree of the commit that brought this sentence. It took 70 s on an 8-core machine, and the sizing.json that it wrote is equal, byte for byte, to views/tia/sizing.json. The runs of the same search on commit 4a7e90b, before op.sp and loop.sp joined the check, and on 99f06d3, before loop.sp joined, chose the same sizes.
 
 In the regulating state the core current is set by IREF, the mirror and N, not by the core's size, so the pairs fall into groups by bias source, and the cores of one group differ by at most 4 µA in the log. With 8 source fingers (0.324 to 0.326 mA), 24 cores miss bw at ss −40 °C, code 3, where the model gives 0.739 to 1.041 GHz against the 1.1 GHz target. The other four (16 + 24, 12 + 32, 16 + 28 and 16 + 32 fingers) were skipped, because their bias inverter draws more than its source at V_Y = 1 V at ff 125 °C. With 12 source fingers (0.410 to 0.414 mA), 23 of the 28 cores miss bw or bw_iref at ss −40 °C, code 3 (0.843 to 1.093 GHz). The other pairs are listed below, in the order of the log.
 
@@ -149,6 +149,6 @@ The same run set a hand estimate of the rail loop's crossover beside benches/loo
 
 ## 7 Limits of the method
 
-The rail loop has no model, so its margin and step are left to the sign-off. VDDA is an AC ground in the nodal model, so the rail's noise and output impedance enter only the ngspice check and the sign-off. VDDA is taken equal to V_Y outside saturation, without the error amplifier's offset. The extracted VDDA sits 1.8 to 3.3 mV below V_Y, and the model's V_Y lies 6.7 to 23.7 mV below the extracted one (doc/tia.md, section 4). The state at tt 27 °C rests on 22.6 mV of headroom above the 200 mV line in the model and 6.3 mV after extraction, so a small shift of V_Y moves that point into the triode band. The sink is counted at its mirrored current in every state, which would overstate the supply current of a saturated point by up to its own copy of IREF.
+The rail loop has no model, so its margin and step are held only by the ngspice check and the sign-off, and the amplifier, the Miller capacitor and the decoupling are fixed values of specs/tia.toml that no rule sizes. VDDA is an AC ground in the nodal model, so the rail's noise and output impedance enter only the ngspice check and the sign-off. VDDA is taken equal to V_Y outside saturation, without the error amplifier's offset. The extracted VDDA sits 1.8 to 3.3 mV below V_Y, and the model's V_Y lies 6.7 to 23.7 mV below the extracted one (doc/tia.md, section 4). The state at tt 27 °C rests on 22.6 mV of headroom above the 200 mV line in the model and 6.3 mV after extraction, so a small shift of V_Y moves that point into the triode band. The sink is counted at its mirrored current in every state, which would overstate the supply current of a saturated point by up to its own copy of IREF.
 
 The wiring allowance is fitted to two layouts of larger cores and is not drawn from the layout of the candidate itself, and the extracted peaking of the chosen core lies 0.058 dB beyond the 0.7 dB target, inside the margin. The choice turned on the ngspice check, where the first two candidates missed thd_iref that the model held, so a small change of the model or the allowance can move the choice to a neighbouring pair. The switch's table reads past V_SB = 0.8 V are an extrapolation. The rail is modelled at the corners' VDD of 1.8 V only, although the core current follows VDD in the triode band (doc/tia.md, section 8).
