@@ -1057,6 +1057,60 @@ def predictions(search, candidate, biases):
     return entries
 
 
+def halved_length(tables, l, step):
+    """Segment length on the step grid with half the resistance of one l um
+    long, heads included, at the tables' corner. Halving the length alone
+    leaves the heads whole and gives about 0.55 of the resistance."""
+    sheet, end = tables.sheet(tia.RESISTOR)
+    width = tables.resistor(tia.RESISTOR)["w"]
+    length = snap((tables.resistance(tia.RESISTOR, l) / 2 - end) * width / sheet, step)
+    if length < LENGTH_RANGE[0]:
+        raise SizeError(f"R_F3 of {l:g} um has no half on the {step:g} um grid above {LENGTH_RANGE[0]:g} um")
+    return length
+
+
+def fault_entry(row, evaluation, design_entry):
+    """A fault's sizes, its row's value at every corner and temperature (the
+    worst gain code where the row has several) and the worst of them."""
+    values = evaluation.row_values(row)
+    points = {}
+    for corner, temp in dict.fromkeys((point[0], point[1]) for point, _ in values):
+        _, value = row.worst([(point, value) for point, value in values if point[:2] == (corner, temp)])
+        points[f"{corner} {temp:g} C"] = round(value, 4)
+    point, value = row.worst(values)
+    return {**design_entry, "row": row.name, "limit": row.bound,
+            "worst": {"point": describe(point), "value": round(value, 4)},
+            "caught": not row.holds(value, row.bound), "points": points}
+
+
+def planted_faults(search, candidate, biases):
+    """Model figures of the two faults planted in the sizing output: R_F3 at
+    half its resistance against zt_high, and both core devices at half their
+    width against bw. Half the width is modelled as half the fingers, with
+    the rail sized for the whole core, as the patched layout draws it."""
+    design = candidate.design
+    entries = {}
+    rows = {row.name: row for row in search.spec.rows}
+
+    if "zt_high" in rows:
+        tables = biases[search.reference].condition.tables
+        rf3 = design.rf3
+        l = halved_length(tables, rf3.l, search.spec.grid["rf3_step"])
+        halved = replace(design, rf3=replace(rf3, l=l))
+        entries["rf_halved"] = fault_entry(rows["zt_high"], search.evaluation(halved, biases),
+                                           {"rf3_l": l, "rf3_segments": rf3.segments})
+
+    if "bw" in rows:
+        if design.nfet_fingers % 2 or design.pfet_fingers % 2:
+            raise SizeError("the width-halved core needs even finger counts")
+        narrow = replace(design, nfet_fingers=design.nfet_fingers // 2, pfet_fingers=design.pfet_fingers // 2)
+        keys = [key for key in biases if key[2] == 1.0]
+        narrow_biases = Biases(search, narrow, candidate.sizes, keys)
+        entries["input_width_halved"] = fault_entry(rows["bw"], search.evaluation(narrow, narrow_biases),
+                                                    {"core_w": tia.CORE_FINGER / 2})
+    return entries
+
+
 def rail_states(search, candidate):
     """The rail at every corner and temperature, for the law's IREF and each
     scale that a row or the rail's spec names."""
@@ -1199,6 +1253,7 @@ def size(spec, jobs=None, work=None, log=print):
         "personick": {"in_rms_ua": round(estimate * 1e6, 4), "b2": round(b2, 4), "b3": round(b3, 4)},
         "check": checks,
         "rail_states": rail_states(search, chosen),
+        "faults": planted_faults(search, chosen, biases),
     }
     return search.sizing(chosen, entries, extra)
 
@@ -1260,6 +1315,9 @@ def report(sizing, log=print):
     personick = sizing["personick"]
     log(f"Personick at tt 27 C, code 3: {personick['in_rms_ua']:.4f} uA rms "
         f"(b2 {personick['b2']:.3f}, b3 {personick['b3']:.3f}, both taken to f_noise)")
+    for name, fault in sizing.get("faults", {}).items():
+        log(f"fault {name}: {fault['row']} {fault['worst']['value']:g} at {fault['worst']['point']} "
+            f"(limit {fault['limit']:g}), {'caught' if fault['caught'] else 'not caught'} in the model")
     for check in sizing["check"]:
         point = describe((check["corner"], check["temp"], check["gain"], check["iref_k"]))
         model = "none" if check["model"] is None else check["model"]
