@@ -89,4 +89,28 @@ The bandgap's schematic drives the extracted tia through a supply ramp of 1 µs 
 
 ## 8 Conditions and limits of use
 
-The block is specified at VDD = 1.8 V only. At the cold corners the core current follows VDD through the bias source's triode, so a lower supply costs current and linearity. On the schematic at ss −40 °C, code 0, THD is 3.18 % at 1.8 V and 7.45 % at 1.71 V, above the 5 % limit (`signoff sim signoff/tia.toml tran --schematic --corner ss --at temp=-40 --at vdd=1.71,1.8` on the tree of commit dcd99f4). Mismatch of the bias inverter against the core moves the core current. The offset and input-range rows, which bring mismatch samples and a range bench, are not built yet and stand in signoff/pending.
+The block is specified at VDD = 1.8 V only. At the cold corners the core current follows VDD through the bias source's triode, so a lower supply costs current and linearity. On the schematic at ss −40 °C, code 0, THD is 3.18 % at 1.8 V and 7.45 % at 1.71 V, above the 5 % limit (`signoff sim signoff/tia.toml tran --schematic --corner ss --at temp=-40 --at vdd=1.71,1.8` on the tree of commit dcd99f4). Mismatch of the bias inverter against the core moves the core current. The input-range row, which brings a range bench, is not built yet and stands in signoff/pending.
+
+## 9 Dark offset
+
+In the dark each inverter is self-biased through its own R_F, which carries no DC current, so OUTN and OUTP sit at the trip points of the main and the replica inverter, and the dark offset is their difference. At code 3 every gain switch is off with no voltage across it, and the rail and the decoder feed both halves alike, so only the four inverter devices set the offset. The kit draws mismatch for these devices in the threshold alone (delvto), with a sigma of A / sqrt(W L mult). For nfet_01v8 the kit also scales this term by the threshold's geometry factor, 1.544 at 5/0.15 µm, and for pfet_01v8 it does not. A shift of either threshold moves the trip point by gm ΔV_T / (gm_n + gds_n + gm_p + gds_p), and the output offset has sqrt(2) times the sigma of one trip point.
+
+benches/dc.sp prints |V(OUTP) − V(OUTN)| in the dark at code 3 as offset_mv, and the signed value as offset_signed_mv. signoff runs it over 30 mismatch samples at tt 27 °C, with the kit's mismatch switch on and seeds 1 to 30. The table below gives the samples' figures, from `signoff sim signoff/tia.toml dc --schematic --samples 30` and, after `python3 -m wenrix.cli layout tia --sizing views/tia/sizing.json --out build/gds/tia.gds`, `signoff sim signoff/tia.toml dc --samples 30` on the extracted netlists, both on the tree of commit 16ccf36. The 300-sample line comes from `signoff sim signoff/tia.toml dc --schematic --samples 300` on the same tree. Mean and sigma are those of the signed offset.
+
+| Netlist | Samples | Worst \|offset\| (mV) | Worst sample | Mean (mV) | Sigma (mV) | OUTN (V) |
+|---|---|---|---|---|---|---|
+| schematic | 30 | 7.558 | 6 | −0.048 | 2.880 | 0.740 to 0.753 |
+| extracted | 30 | 5.150 | 20 | −0.573 | 2.327 | 0.752 to 0.771 |
+| schematic | 300 | 7.558 | 6 | −0.216 | 2.434 | 0.733 to 0.756 |
+
+Every sample meets the 10 mV limit, on the schematic and after extraction. The extracted netlist holds every finger as a device of its own with a draw of its own, which gives the same sigma as the schematic's single draw for a device of mult fingers, but other values sample by sample. Without mismatch the extracted offset is −0.034 mV (`signoff sim signoff/tia.toml dc --corner tt --samples 0 --at gain=3`), so the layout adds no systematic offset of note.
+
+The Pelgrom estimate of `python3 -m wenrix.mismatch` (wenrix/mismatch.py) reads the mismatch constants and the delvto expressions from the kit's model files, and takes gm and gds from the device tables at the rail's own operating point at tt 27 °C (VDDA 1.565 V, trip point 0.744 V). Its parts are listed below.
+
+| Quantity | Main NMOS, 4 × 5/0.15 µm | Main PMOS, 8 × 5/0.15 µm |
+|---|---|---|
+| σ(ΔV_T) | 2.993 mV | 2.391 mV |
+| gm | 2.288 mS | 1.661 mS |
+| gds | 0.116 mS | 0.192 mS |
+
+One trip point then has a sigma of 1.859 mV, and the dark offset 2.630 mV. That is 0.91 of the 30 schematic samples' sigma, 1.13 of the extracted samples' and 1.08 of the 300 schematic samples'. The linear weights read 3 % (NMOS) and 6 % (PMOS) above ngspice's own trip-point shift (tests/test_offset.py), about half of the estimate's 8 % lead over the 300 samples, whose sigma carries about 4 % of sampling error. tests/test_offset.py runs the 30 schematic samples again with the same seeds and holds their sigma to 0.7 to 1.4 times the estimate.
