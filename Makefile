@@ -18,7 +18,7 @@ REBUILT  := build/views/tia.spice
 ENV_ID   := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
 INSTALL  := build/install/$(ENV_ID).stamp
 
-.PHONY: lock install lut bound size resize schematic layout signoff check clean
+.PHONY: lock install lut bound size resize schematic layout layout-check signoff check clean
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -89,6 +89,14 @@ $(GDS): $(SIZING) $(wildcard wenrix/layout/*.py) | $(INSTALL)
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
+# The project's guard-ring and common-centroid checks of the drawn tia. Both
+# run even when the first fails, so each prints its figures.
+layout-check: $(GDS) | $(INSTALL)
+	@status=0; \
+	$(PYTHON) -m wenrix.checks.rings $(GDS) || status=1; \
+	$(PYTHON) -m wenrix.checks.centroid $(GDS) || status=1; \
+	exit $$status
+
 signoff: $(INSTALL) resize layout schematic
 	$(PYTHON) -m wenrix.cli signoff tia
 	$(PYTHON) -m wenrix.cli signoff bgr
@@ -98,13 +106,14 @@ signoff: $(INSTALL) resize layout schematic
 # collects no test fails too.
 check: $(INSTALL)
 	@failed=""; \
-	for step in lut bound size layout signoff signoff_bgr pytest; do \
+	for step in lut bound size layout layout_check signoff signoff_bgr pytest; do \
 	    start=$$(date +%s); \
 	    case $$step in \
 	        lut)     $(MAKE) --no-print-directory lut ;; \
 	        bound)   $(MAKE) --no-print-directory bound ;; \
 	        size)    $(MAKE) --no-print-directory resize ;; \
 	        layout)  $(MAKE) --no-print-directory layout schematic ;; \
+	        layout_check) $(MAKE) --no-print-directory layout-check ;; \
 	        signoff) signoff run signoff/tia.toml ;; \
 	        signoff_bgr) signoff run signoff/bgr.toml ;; \
 	        pytest)  $(PYTHON) -m pytest -q tests ;; \
