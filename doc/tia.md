@@ -90,3 +90,20 @@ The bandgap's schematic drives the extracted tia through a supply ramp of 1 µs 
 ## 8 Conditions and limits of use
 
 The block is specified at VDD = 1.8 V only. At the cold corners the core current follows VDD through the bias source's triode, so a lower supply costs current and linearity. On the schematic at ss −40 °C, code 0, THD is 3.18 % at 1.8 V and 7.45 % at 1.71 V, above the 5 % limit (`signoff sim signoff/tia.toml tran --schematic --corner ss --at temp=-40 --at vdd=1.71,1.8` on the tree of commit dcd99f4). Mismatch of the bias inverter against the core moves the core current. The offset and input-range rows, which bring mismatch samples and a range bench, are not built yet and stand in signoff/pending.
+
+## 9 Layout checks
+
+Two checks of the project judge the matched rows of tia_core in the drawn tia (build/gds/tia.gds, cell tia), which the kit's DRC and LVS do not. Each takes the input pairs to be the diffusions crossed by a gate on IN, the NMOS pair under nsdm and the PMOS pair under psdm, and names nets by the labels that lie on them. A check fails when its GDS or cell cannot be read or when either pair is not found. `make layout-check` runs both, and `make check` runs them as a step of their own after the layout.
+
+The guard-ring check (`python3 -m wenrix.checks.rings`) requires a closed p+ tap ring on VSS around the NMOS pair and a closed n+ tap ring in the n-well on VDDA around the PMOS pair. A ring is closed when its merged tap has a hole that holds the whole diffusion of the pair, so a gap of 5 nm (one grid step) fails it. The least width of the ring is printed and not judged.
+
+The common-centroid check (`python3 -m wenrix.checks.centroid`) sorts the gates of each row by net: main on IN, dummy on the row's rail, and replica on the one net that remains (INR, which carries no label in tia). The area centroids of the main and replica gates must lie less than 5 nm apart in x and in y, and the outermost gate at each end of the row must be a dummy.
+
+The figures below were printed by `make layout-check` on the layout drawn from views/tia/sizing.json on the tree of commit 5272b7e. VDDA carries the label FB too, because the top cell ties the rail's sense wire to it at the core.
+
+| Pair | Ring | Ring net | Ring box (µm) | Least ring width (µm) | Main, replica, dummy gates | Main and replica centroid (µm) | Δx, Δy (nm) |
+|---|---|---|---|---|---|---|---|
+| NMOS | p+, closed | VSS | (−2.910, 4.185) to (2.910, 11.085) | 0.290 | 4, 4, 2 | (0.0000, 7.6350) | 0.00, 0.00 |
+| PMOS | n+, closed | VDDA | (−4.630, 13.390) to (4.630, 20.380) | 0.290 | 8, 8, 2 | (0.0000, 16.8850) | 0.00, 0.00 |
+
+The largest centroid difference over both pairs and axes is 0.00 nm, and every row ends in a dummy at both sides. The fault guard_ring_deleted drops the tap, contacts and implant of the NMOS ring, and `signoff run signoff/tia.toml --only faults` on the tree of commit eb119d5 reported it caught, with the check exiting 1 and printing "no closed p+ ring on VSS around the NMOS pair".
