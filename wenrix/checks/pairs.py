@@ -10,7 +10,8 @@ from wenrix.checks.connect import CheckError, box_um
 
 INPUT = "IN"
 
-# pair: implant of its diffusion, source rail, ring tap and its implant
+# pair: implant of its diffusion, source rail, ring tap, its implant and
+# whether the ring lies in the n-well
 PAIRS = {
     "NMOS": {"implant": "nsdm", "rail": "VSS",  "ring": "p+", "ring_implant": "psdm", "well": False},
     "PMOS": {"implant": "psdm", "rail": "VDDA", "ring": "n+", "ring_implant": "nsdm", "well": True},
