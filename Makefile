@@ -89,12 +89,13 @@ $(GDS): $(SIZING) $(wildcard wenrix/layout/*.py) | $(INSTALL)
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-# The project's guard-ring and common-centroid checks of the drawn tia. Both
-# run even when the first fails, so each prints its figures.
+# The project's guard-ring, common-centroid and resistor-head checks of the
+# drawn tia. Each runs even when another fails, so each prints its figures.
 layout-check: $(GDS) | $(INSTALL)
 	@status=0; \
 	$(PYTHON) -m wenrix.checks.rings $(GDS) || status=1; \
 	$(PYTHON) -m wenrix.checks.centroid $(GDS) || status=1; \
+	$(PYTHON) -m wenrix.checks.heads $(GDS) || status=1; \
 	exit $$status
 
 signoff: $(INSTALL) resize layout schematic
