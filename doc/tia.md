@@ -93,7 +93,9 @@ The block is specified at VDD = 1.8 V only. At the cold corners the core current
 
 ## 9 Layout checks
 
-Two checks of the project judge the matched rows of tia_core in the drawn tia (build/gds/tia.gds, cell tia), which the kit's DRC and LVS do not. Each takes the input pairs to be the diffusions crossed by a gate on IN, the NMOS pair under nsdm and the PMOS pair under psdm, and names nets by the labels that lie on them. A check fails when its GDS or cell cannot be read or when either pair is not found. `make layout-check` runs both, and `make check` runs them as a step of their own after the layout.
+Three checks of the project judge the drawn tia (build/gds/tia.gds, cell tia) where the kit's DRC and LVS do not. Two of them judge the matched rows of tia_core, and the third the licon slots in the heads of every poly resistor. A check fails when its GDS or cell cannot be read or when it finds nothing to judge. `make layout-check` runs all three, and `make check` runs them as a step of their own after the layout.
+
+The guard-ring and common-centroid checks take the input pairs to be the diffusions crossed by a gate on IN, the NMOS pair under nsdm and the PMOS pair under psdm, and name nets by the labels that lie on them. Each fails when either pair is not found.
 
 The guard-ring check (`python3 -m wenrix.checks.rings`) requires a closed p+ tap ring on VSS around the NMOS pair and a closed n+ tap ring in the n-well on VDDA around the PMOS pair. A ring is closed when its merged tap has a hole that holds the whole diffusion of the pair, so a gap of 5 nm (one grid step) fails it. The least width of the ring is printed and not judged.
 
@@ -107,3 +109,19 @@ The figures below were printed by `make layout-check` on the layout drawn from v
 | PMOS | n+, closed | VDDA | (−4.630, 13.390) to (4.630, 20.380) | 0.290 | 8, 8, 2 | (0.0000, 16.8850) | 0.00, 0.00 |
 
 The largest centroid difference over both pairs and axes is 0.00 nm, and every row ends in a dummy at both sides. The fault guard_ring_deleted drops the tap, contacts and implant of the NMOS ring, and `signoff run signoff/tia.toml --only faults` on the tree of commit eb119d5 reported it caught, with the check exiting 1 and printing "no closed p+ ring on VSS around the NMOS pair".
+
+The resistor-head check (`python3 -m wenrix.checks.heads`) takes every poly shape under rpm or urpm that crosses a polyres marker (66/13) as one resistor body, and the poly outside the marker as its two heads. Each head must hold a number of whole licon slots, each a 0.19 by 2.0 µm rectangle (licon.1b, licon.1c) inside the head with its long side along the body. That number is as many slots as fit side by side across the head with 0.35 µm between them (licon.2b) and 0.08 µm of poly beside the outer ones (licon.8a), and at least one. It is 1 for heads 0.35 and 0.69 µm wide and 2 for 1.41 µm, the same counts that the slot rule of Magic's technology file for the kit gives with its 0.52 µm spacing, so a head that keeps one slot of two fails. A slot 5 nm short or narrow, or one that reaches 5 nm into the body, is not counted. A head 2.16 µm wide or more takes its slots across the body, and the check fails on it as a head that it cannot judge.
+
+The check printed the figures below with `make layout-check` on the layout drawn from views/tia/sizing.json on the tree of commit 7948c3d. Every resistor is res_high_po_1p41, and the legs and the rail's zero resistor have two bodies in each instance.
+
+| Resistor | Bodies in tia | Body centres, x (µm) | Body centres, y (µm) | w (µm) | l (µm) | Slots in each head |
+|---|---|---|---|---|---|---|
+| R_F3 | 2 | ±10.965 | 16.500 | 1.410 | 6.800 | 2 of 2 |
+| leg 1 | 4 | ±15.375, ±17.265 | 15.055 | 1.410 | 9.690 | 2 of 2 |
+| leg 2 | 4 | ±21.675, ±23.565 | 16.220 | 1.410 | 7.360 | 2 of 2 |
+| leg 3 | 4 | ±27.975, ±29.865 | 16.900 | 1.410 | 6.000 | 2 of 2 |
+| rail zero resistor | 2 | −97.905, −96.015 | 105.800 | 1.410 | 9.650 | 2 of 2 |
+
+All 32 heads of the 16 bodies hold 2 of their 2 slots.
+
+The sign-off does not see a head without licon. The fault rf_licon_open leaves out both licon slots of R_F3's r0 head, the top head in tia, which joins the input bus of its half, and keeps the head's li, mcon and met1. Both feedback halves place the one resistor cell, so both r0 heads lose their slots. In a scratch copy of the tree of commit 68ba52e with the patch applied and the layout drawn again, `signoff run signoff/tia.toml --only lvs` passed with 64 devices and 8 ports of tia matched, and `--only drc` passed with no violation in tia, tia_core or tia_rail. Magic's GDS input for the kit reads all poly under rpm or urpm outside the polyres marker as a poly-resistor contact that joins the head to li whether licon is drawn or not, and neither DRC deck flagged the bare heads. On silicon such a head is open. The resistor-head check stands in for the sign-off in this case, and `signoff run signoff/tia.toml --only faults` on the tree of commit add3982 reported rf_licon_open caught, with the check exiting 1 and printing "top head of the resistor at (10.965, 16.500) holds 0 of 2 licon slots".
