@@ -74,10 +74,9 @@ end
 * the output's clipping knee, so the first step jumps 4 times ipp_thd, past the
 * knee. The limit was crossed at 2.2 to 3.4 times ipp_thd on the extracted tia
 * at the nine corner points. A point with no close neighbour is extrapolated
-* with the slope of log THD against log swing above the knee, 4 to 7 in the
-* schematic sweeps.
-* The bracket of 0.5 % keeps THD at I_max within about 0.2 points of the limit
-* at a slope of 7.
+* with the slope of log THD against log swing above the knee, 4 to 8 in the
+* schematic sweeps. The bracket of 0.5 % keeps THD at I_max within about 0.2
+* points of the limit at a slope of 8.
 
 * limit and cap
 let thd_limit = 5

@@ -89,4 +89,29 @@ The bandgap's schematic drives the extracted tia through a supply ramp of 1 µs 
 
 ## 8 Conditions and limits of use
 
-The block is specified at VDD = 1.8 V only. At the cold corners the core current follows VDD through the bias source's triode, so a lower supply costs current and linearity. On the schematic at ss −40 °C, code 0, THD is 3.18 % at 1.8 V and 7.45 % at 1.71 V, above the 5 % limit (`signoff sim signoff/tia.toml tran --schematic --corner ss --at temp=-40 --at vdd=1.71,1.8` on the tree of commit dcd99f4). Mismatch of the bias inverter against the core moves the core current. The offset and input-range rows, which bring mismatch samples and a range bench, are not built yet and stand in signoff/pending.
+The block is specified at VDD = 1.8 V only. At the cold corners the core current follows VDD through the bias source's triode, so a lower supply costs current and linearity. On the schematic at ss −40 °C, code 0, THD is 3.18 % at 1.8 V and 7.45 % at 1.71 V, above the 5 % limit (`signoff sim signoff/tia.toml tran --schematic --corner ss --at temp=-40 --at vdd=1.71,1.8` on the tree of commit dcd99f4). Mismatch of the bias inverter against the core moves the core current. The offset row, which brings mismatch samples, is not built yet and stands in signoff/pending.
+
+## 9 Input range
+
+The input dynamic range is 20 log10(I_max / I_min). I_max is the largest unipolar photocurrent swing at code 0 whose THD at f_thd stays at 5 % or less, with the sine from zero of tran.sp. I_min is 14.1 times the rms input noise current at code 3, integrated from f_noise0 to f_noise as in noise.sp, which is the swing for a bit error ratio of 10⁻¹².
+
+benches/range.sp measures both in one ngspice run, so the models are loaded once. The run takes .noise at code 3, then sets code 0 and the swing of the sine with `alter` and runs one transient of three periods for each swing, with THD from a DFT of the last period as in tran.sp. The search starts at ipp_thd and ends when the 5 % crossing is bracketed within 0.5 %, which keeps THD at I_max within about 0.2 points of the limit. I_max is the lower end of the bracket, and its THD is printed as thd_max_pct. A search that has not closed its bracket within 8 transients prints an error and no figure.
+
+THD does not grow steadily with the swing. Below the output's clipping knee it stays near its value at ipp_thd and even falls, and above the knee it rises as the fourth to eighth power of the swing. The search therefore jumps to four times ipp_thd first and extrapolates from above the knee. The sweep below, at code 0 with IREF on the law, comes from `signoff sim signoff/tia.toml tran --schematic --corner tt --at temp=27 --at ipp_thd=2e-4,4e-4,6e-4,8e-4,1e-3,1.2e-3,1.6e-3` on the tree of commit 63efb0f.
+
+| Swing (µA) | 200 | 400 | 600 | 800 | 1000 | 1200 | 1600 |
+|---|---|---|---|---|---|---|---|
+| THD (%) | 0.911 | 1.341 | 1.434 | 1.242 | 1.350 | 6.341 | 20.35 |
+
+The figures at tt 27 °C on the schematic are listed below, from `signoff sim signoff/tia.toml range --schematic --corner tt` on the tree of commit 63efb0f. The figures of the extracted tia follow from the full sign-off run.
+
+| Figure | Name | Value |
+|---|---|---|
+| rms input noise, code 3 | in_rms_ua | 0.1960 µA |
+| I_min | i_min_ua | 2.764 µA |
+| I_max, code 0 | i_max_ua | 1158.3 µA |
+| THD at I_max | thd_max_pct | 4.984 % |
+| input dynamic range | idr_db | 52.45 dB |
+| transients of the search | transients | 6 |
+
+The range meets the 30 dB of the row input_range with 22 dB to spare. tests/test_range.py holds I_min at 14.1 times the noise of noise.sp within 1 %, and THD at I_max within 0.001 points of tran.sp at the same swing.
