@@ -123,8 +123,11 @@ The findings R1 to R13 are listed below.
      - high
      - The effect of each fault is computed before it is planted, and a fault that is not caught stays
        listed as a miss.
-     - Not built. The sizing model can now compute the effect of a halved input width at every corner,
-       but the fault input_width_halved itself stays pending.
+     - `wenrix size tia` computes both sizing faults with the model at every corner and temperature and
+       writes them to sizing.json (faults). The model put the halved width at 0.995 GHz at ss −40 °C,
+       code 3, and the fault input_width_halved failed spec:bw after extraction at 0.980 GHz there, so
+       it is caught, by 2 %. rf_halved failed zt_high at 54.14 dBΩ (ff −40 °C). Both are [[fault]]
+       entries of signoff/tia.toml (doc/tia.md, section 12).
    * - R13
      - The CI step budgets had no slack.
      - low
@@ -327,7 +330,8 @@ others are from the present design.
      - netlist.py renders mult = m on every multi-finger device of tia_core and tia_rail. LVS passes with
        it.
      - views/tia/tia_core.spice and tia_rail.spice; `signoff run signoff/tia.toml` passes lvs. The offset
-       row that reads it is not built yet (signoff/pending).
+       row (benches/dc.sp, 30 samples on the extracted tia) reads it: a sigma of 2.33 mV against the
+       Pelgrom estimate of 2.63 mV (doc/tia.md, section 9).
    * - V5
      - The transimpedance at ff −40 °C fell to 61.31 dBΩ on the rail, inside the 1.5 dB sizing margin, for a
        core sized at a fixed 1.75 V.

@@ -25,12 +25,13 @@ The make targets are listed below.
 | resize | the same sizings into build/views/, which the sign-offs compare with the committed files |
 | schematic | renders build/views/tia.spice, tia_core.spice and tia_rail.spice from views/tia/sizing.json |
 | layout | draws build/gds/tia.gds, with tia_core.gds and tia_rail.gds beside it, from views/tia/sizing.json |
+| layout-check | the project's own layout checks of build/gds/tia.gds: guard rings (`python3 -m wenrix.checks.rings`), common centroid of the input pairs (`wenrix.checks.centroid`) and the licon slots of every poly-resistor head (`wenrix.checks.heads`) |
 | signoff | resize, layout and schematic, then `wenrix signoff tia` and `wenrix signoff bgr`, which run `signoff run signoff/tia.toml` and `signoff run signoff/bgr.toml` |
-| check | install, lut, bound, resize, layout, schematic, both sign-off runs, the pending list, then pytest; a pytest run that collects no test fails |
+| check | install, lut, bound, resize, layout, schematic, layout-check, both sign-off runs, the pending list, then pytest, printing each step's time; a pytest run that collects no test fails |
 
 ## 2 Sign-off
 
-The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml and the project's own rows in signoff/tia.toml. The TIA benches supply VDD only, feed IREF from a stand-in that follows the bandgap's law (views/bgr/iref_law.spice) and draw the bandgap's 0.1 mA budget from VDD. signoff/bgr.toml does the same for the bandgap against signoff/bgr.limits.toml and its own rows, on the schematic, since the bandgap has no layout in the first release. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
+The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml and the project's own rows in signoff/tia.toml. The TIA benches supply VDD only, feed IREF from a stand-in that follows the bandgap's law (views/bgr/iref_law.spice) and draw the bandgap's 0.1 mA budget from VDD. signoff/bgr.toml does the same for the bandgap against signoff/bgr.limits.toml and its own rows, on the schematic, since the bandgap has no layout in the first release. The TIA's run also plants each fault of signoff/tia.toml in a copy of the project and requires the check that it names to fail, the project's own layout checks included. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
 
 ## 3 Files
 
@@ -38,12 +39,12 @@ The repository holds the sources below. Nothing in build/ is committed.
 
 | Path | Holds |
 |---|---|
-| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the core's model), rail (the rail's model), size (the search), bandgap (the bandgap sizing), simulate, prediction, netlist, layout/ |
+| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the core's model), rail (the rail's model), size (the search), bandgap (the bandgap sizing), mismatch (the Pelgrom estimate of the dark offset), simulate, prediction, netlist, layout/, checks/ (the own layout checks) |
 | wenrix/templates/ | jinja2 templates of the schematics and the IREF stand-in |
 | specs/ | tia.toml, the TIA's sizing input (margins, grid, rail, IREF law, parts and wiring allowance), and bgr.toml, the bandgap's |
 | views/tia/ | sizing.json (the sizes and predictions, written by `wenrix size tia`) and the schematics tia.spice, tia_core.spice and tia_rail.spice, rendered from it |
 | views/bgr/ | sizing.json, bgr.spice and iref_law.spice, all written by `wenrix size bandgap` |
-| benches/ | ngspice benches of the TIA (ac, noise, steps, tran, op, loop), of the bandgap (bgr_op, temp, psrr, startup, bgr_loop) and of the bandgap biasing the TIA (ramp) |
+| benches/ | ngspice benches of the TIA (ac, noise, steps, tran, op, dc, range, loop), of the bandgap (bgr_op, temp, psrr, startup, bgr_loop) and of the bandgap biasing the TIA (ramp) |
 | signoff/ | tia.toml, bgr.toml, the locked limits copies and the pending list |
 | doc/ | design_review.rst, tia.md (the block's datasheet), tia_core.md (the core's datasheet), size_tia.md (sizing method), bgr.md (the bandgap's datasheet and sizing), lut.md (device tables), bound.md (transimpedance limit) |
-| tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for patches |
+| tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for the deliberate test bugs that signoff/tia.toml plants as [[fault]] entries |

@@ -93,6 +93,15 @@ The predictions at tt 27 °C are given below.
 
 Against the same extraction, the stretch rows bw_prediction and noise_prediction gave errors of 4.97 to 11.43 % for the bandwidth over the four codes and 10.82 % for the noise at code 3, against their 30 % limits. The extracted Z_T at code 3 is 63.43 dBΩ against 63.38 dBΩ predicted, THD at code 0 is 1.07 % against 1.12 % predicted, and the supply current is 0.475 mA against 0.494 mA predicted. The Personick estimate at tt 27 °C and code 3 is 0.151 µA rms (b2 0.597 and b3 0.201, both taken to f_noise).
 
+The sizing also computes the two faults that the sign-off plants in its output, with the model at every corner and temperature, and writes them to sizing.json (faults) and to its report. rf_halved takes R_F3 at half its resistance, with the length solved with the heads included (halved_length: 2.8 µm for 6.8 µm, where half the length would leave about 0.55 of the resistance). input_width_halved takes the core at half its width, modelled as half the fingers of 5 µm with the rail kept as sized. Each entry holds the row that must catch the fault, its value at every point and whether the bare limit catches it. `wenrix size tia --jobs 3` on the tree of commit 68da89b gave the figures below.
+
+| Fault | Row | Worst point | Model | Limit |
+|---|---|---|---|---|
+| rf_halved | zt_high (dBΩ) | ff −40 °C, code 3 | 54.00 | 60 |
+| input_width_halved | bw (GHz) | ss −40 °C, code 3 | 0.9951 | 1.0 |
+
+The halved width is caught in the model by 0.5 % only, so the fault's margin rests on the extraction. doc/tia.md, section 12, gives the extracted figures.
+
 ## 5 Rail model and states
 
 wenrix/rail.py gives VDDA and the rail's state at each corner, temperature and IREF scale from the same tables as the core. IREF enters an NMOS diode, and its copy feeds the PMOS reference diode. The copy's drain sits at VDD − V_SG, so the two are solved together. The bias source takes the reference's V_SG, and V_Y is solved between 1 V and VDD where the source's current equals the dark current of the bias inverter, whose input is tied to its output and whose PMOS source sits at V_Y. Below the tables' first V_DS of 0.05 V the source's current follows a v + b v² through the first two grid values, as a triode channel does. A pair whose bias inverter draws more than its source at V_Y = 1 V has no solution.

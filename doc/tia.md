@@ -103,7 +103,7 @@ benches/dc.sp prints |V(OUTP) − V(OUTN)| in the dark at code 3 as offset_mv, a
 | extracted | 30 | 5.150 | 20 | −0.573 | 2.327 | 0.752 to 0.771 |
 | schematic | 300 | 7.558 | 6 | −0.216 | 2.434 | 0.733 to 0.756 |
 
-Every sample meets the 10 mV limit, on the schematic and after extraction. The extracted netlist holds every finger as a device of its own with a draw of its own, which gives the same sigma as the schematic's single draw for a device of mult fingers, but other values sample by sample. Without mismatch the extracted offset is −0.034 mV (`signoff sim signoff/tia.toml dc --corner tt --samples 0 --at gain=3`), so the layout adds no systematic offset of note.
+Every sample meets the 10 mV limit, on the schematic and after extraction. `signoff run signoff/tia.toml` on the tree of commit abc69ae gave the same 30 extracted values (worst 5.150 mV at sample 20, sigma 2.327 mV). The extracted netlist holds every finger as a device of its own with a draw of its own, which gives the same sigma as the schematic's single draw for a device of mult fingers, but other values sample by sample. Without mismatch the extracted offset is −0.034 mV (`signoff sim signoff/tia.toml dc --corner tt --samples 0 --at gain=3`), so the layout adds no systematic offset of note.
 
 The Pelgrom estimate of `python3 -m wenrix.mismatch` (wenrix/mismatch.py) reads the mismatch constants and the delvto expressions from the kit's model files, and takes gm and gds from the device tables at the rail's own operating point at tt 27 °C (VDDA 1.565 V, trip point 0.744 V). Its parts are listed below.
 
@@ -127,7 +127,7 @@ THD does not grow steadily with the swing. Below the output's clipping knee it s
 |---|---|---|---|---|---|---|---|
 | THD (%) | 0.911 | 1.341 | 1.434 | 1.242 | 1.350 | 6.341 | 20.35 |
 
-The figures at tt 27 °C on the schematic are listed below, from `signoff sim signoff/tia.toml range --schematic --corner tt` on the tree of commit 63efb0f. The figures of the extracted tia follow from the full sign-off run.
+The figures at tt 27 °C on the schematic are listed below, from `signoff sim signoff/tia.toml range --schematic --corner tt` on the tree of commit 63efb0f.
 
 | Figure | Name | Value |
 |---|---|---|
@@ -138,7 +138,21 @@ The figures at tt 27 °C on the schematic are listed below, from `signoff sim si
 | input dynamic range | idr_db | 52.45 dB |
 | transients of the search | transients | 6 |
 
-The range meets the 30 dB of the row input_range with 22 dB to spare. tests/test_range.py holds I_min at 14.1 times the noise of noise.sp within 1 %, and THD at I_max within 0.001 points of tran.sp at the same swing.
+The extracted tia gave the figures below at every corner and temperature, in `signoff run signoff/tia.toml` on the tree of commit abc69ae. Each point took 5 to 7 transients.
+
+| Corner | °C | in_rms (µA) | I_min (µA) | I_max (µA) | THD at I_max (%) | idr (dB) |
+|---|---|---|---|---|---|---|
+| tt | −40 | 0.1968 | 2.775 | 1202.6 | 4.929 | 52.74 |
+| tt | 27 | 0.2164 | 3.052 | 1101.1 | 4.977 | 51.15 |
+| tt | 125 | 0.2410 | 3.398 | 968.0 | 4.949 | 49.09 |
+| ss | −40 | 0.2085 | 2.939 | 1090.3 | 4.960 | 51.39 |
+| ss | 27 | 0.2133 | 3.008 | 994.3 | 4.970 | 50.39 |
+| ss | 125 | 0.2360 | 3.328 | 870.1 | 4.963 | 48.35 |
+| ff | −40 | 0.2030 | 2.862 | 1345.5 | 4.906 | 53.44 |
+| ff | 27 | 0.2262 | 3.189 | 1261.3 | 4.909 | 51.94 |
+| ff | 125 | 0.2555 | 3.602 | 1107.8 | 4.954 | 49.76 |
+
+The least range is 48.35 dB at ss 125 °C, 18.3 dB over the 30 dB of the row input_range. At tt 27 °C the hand calculation 20 log10(1101.1 / (14.1 × 0.2164)) gives 51.15 dB, and the noise equals the noise row's figure at that point. On the schematic the range meets the row with 22 dB to spare. tests/test_range.py holds I_min at 14.1 times the noise of noise.sp within 1 %, and THD at I_max within 0.001 points of tran.sp at the same swing.
 
 ## 11 Layout checks
 
@@ -174,3 +188,20 @@ The check printed the figures below with `make layout-check` on the layout drawn
 All 32 heads of the 16 bodies hold 2 of their 2 slots.
 
 The sign-off does not see a head without licon. The fault rf_licon_open leaves out both licon slots of R_F3's r0 head, the top head in tia, which joins the input bus of its half, and keeps the head's li, mcon and met1. Both feedback halves place the one resistor cell, so both r0 heads lose their slots. In a scratch copy of the tree of commit 68ba52e with the patch applied and the layout drawn again, `signoff run signoff/tia.toml --only lvs` passed with 64 devices and 8 ports of tia matched, and `--only drc` passed with no violation in tia, tia_core or tia_rail. Magic's GDS input for the kit reads all poly under rpm or urpm outside the polyres marker as a poly-resistor contact that joins the head to li whether licon is drawn or not, and neither DRC deck flagged the bare heads. On silicon such a head is open. The resistor-head check stands in for the sign-off in this case, and `signoff run signoff/tia.toml --only faults` on the tree of commit add3982 reported rf_licon_open caught, with the check exiting 1 and printing "top head of the resistor at (10.965, 16.500) holds 0 of 2 licon slots".
+
+## 12 Faults
+
+The sign-off plants six faults, each a patch in tests/faults/ applied to a copy of the project, and requires each to fail the check that it names. The two sizing faults were computed with the sizing model at every corner and temperature before they were planted (doc/size_tia.md, section 4, and faults in sizing.json). The table below gives what `signoff run signoff/tia.toml` on the tree of commit abc69ae reported for each, in 126 s for all six.
+
+| Fault | Patch | Must fail | Model, worst point | After extraction | Result |
+|---|---|---|---|---|---|
+| rf_halved | R_F3 at 2.8 µm for 6.8 µm, half its resistance with the heads | zt_high | 54.00 dBΩ, ff −40 °C | 54.14 dBΩ at ff −40 °C, all 9 points under 60 | caught |
+| input_width_halved | both core devices at 2.5 µm fingers, main and replica | bw | 0.9951 GHz, ss −40 °C, code 3 | 0.9802 GHz at ss −40 °C, code 3, 1 of 36 points under 1.0 | caught |
+| rf_contact_open | the licon and mcon of R_F3's r0 head left out | lvs | | IN lacks one res_high_po end, INR split from R_F3 | caught |
+| poly_spacing_cut | the decoder NAND's G0 finger 75 nm nearer its G1 finger | drc | | poly.2, 2 markers in KLayout and 6 in Magic | caught |
+| guard_ring_deleted | the tap, contacts and implant of the NMOS pair's ring left out | guard-ring check | | "no closed p+ ring on VSS around the NMOS pair" | caught |
+| rf_licon_open | the licon slots of R_F3's r0 head left out, li and mcon kept | resistor-head check | | "holds 0 of 2 licon slots" | caught |
+
+Both feedback halves place one R_F3 cell, so the two head faults open the head in each half. input_width_halved is caught by 2 % only, at ss −40 °C, the bw row's worst point. A core that gains bandwidth margin, or a change of the rail that lifts the current at that point, can let the fault through, and the sizing's faults entry shows it before any run. The core is never narrowed to keep the fault caught.
+
+The licon-only head (rf_licon_open) passes the sign-off's own lvs and drc, for the reason given in section 11, so the project's resistor-head check is the check that this fault names.
