@@ -163,35 +163,7 @@ def test_second_replica_net_fails(capsys, tmp_path):
 # ------------------------------------------------------------------------------
 # Inputs that cannot be judged
 # ------------------------------------------------------------------------------
-
-def test_missing_gds_fails(capsys, tmp_path):
-    code, output = run(capsys, tmp_path / "absent.gds")
-    assert code == 2
-    assert output.strip() == f"common-centroid check FAIL: no GDS file at {tmp_path / 'absent.gds'}"
-
-
-def test_garbled_gds_fails(capsys, tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"\x00\x06\x00\x02" + b"\xff" * 64)
-    code, output = run(capsys, path)
-    assert code == 2
-    assert output.startswith(f"common-centroid check FAIL: cannot read {path}")
-    assert len(output.splitlines()) == 1
-
-
-def test_text_file_fails(capsys, tmp_path):
-    path = tmp_path / "notes.gds"
-    path.write_text("tia\n")
-    code, output = run(capsys, path)
-    assert code == 2
-    assert output.strip() == f"common-centroid check FAIL: {path} is not a GDS file"
-
-
-def test_missing_cell_fails(capsys, drawn):
-    code, output = run(capsys, drawn, cell="tia_missing")
-    assert code == 2
-    assert output.strip() == f"common-centroid check FAIL: no cell tia_missing in {drawn}"
-
+# Missing and garbled files are in tests/test_checks_inputs.py.
 
 @pytest.mark.parametrize("missing", ["nmos", "pmos"])
 def test_missing_pair_fails(capsys, tmp_path, missing):

@@ -236,35 +236,7 @@ def test_poly_without_rpm_is_no_resistor(capsys, tmp_path):
 # ------------------------------------------------------------------------------
 # Inputs that cannot be judged
 # ------------------------------------------------------------------------------
-
-def test_missing_gds_fails(capsys, tmp_path):
-    code, output = run(capsys, tmp_path / "absent.gds")
-    assert code == 2
-    assert output.strip() == f"resistor-head check FAIL: no GDS file at {tmp_path / 'absent.gds'}"
-
-
-def test_text_file_fails(capsys, tmp_path):
-    path = tmp_path / "notes.gds"
-    path.write_text("tia\n")
-    code, output = run(capsys, path)
-    assert code == 2
-    assert output.strip() == f"resistor-head check FAIL: {path} is not a GDS file"
-
-
-def test_truncated_gds_fails(capsys, drawn, tmp_path):
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(drawn.read_bytes()[:20000])
-    code, output = run(capsys, path)
-    assert code == 2
-    assert output.startswith(f"resistor-head check FAIL: cannot read {path}")
-    assert len(output.splitlines()) == 1
-
-
-def test_missing_cell_fails(capsys, drawn):
-    code, output = run(capsys, drawn, cell="tia_missing")
-    assert code == 2
-    assert output.strip() == f"resistor-head check FAIL: no cell tia_missing in {drawn}"
-
+# Missing and garbled files are in tests/test_checks_inputs.py.
 
 def test_cell_without_a_resistor_fails(capsys, drawn):
     code, output = run(capsys, drawn, cell="core_nfet_guard")

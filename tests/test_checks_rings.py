@@ -104,35 +104,7 @@ def test_ring_of_the_wrong_tap_type_fails(capsys, drawn, tmp_path):
 # ------------------------------------------------------------------------------
 # Inputs that cannot be judged
 # ------------------------------------------------------------------------------
-
-def test_missing_gds_fails(capsys, tmp_path):
-    code, output = run(capsys, tmp_path / "absent.gds")
-    assert code == 2
-    assert output.strip() == f"guard-ring check FAIL: no GDS file at {tmp_path / 'absent.gds'}"
-
-
-def test_garbled_gds_fails(capsys, tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_text("not a layout\n")
-    code, output = run(capsys, path)
-    assert code == 2
-    assert output.strip() == f"guard-ring check FAIL: {path} is not a GDS file"
-
-
-def test_truncated_gds_fails(capsys, drawn, tmp_path):
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(drawn.read_bytes()[:20000])
-    code, output = run(capsys, path)
-    assert code == 2
-    assert output.startswith(f"guard-ring check FAIL: cannot read {path}")
-    assert len(output.splitlines()) == 1
-
-
-def test_missing_cell_fails(capsys, drawn):
-    code, output = run(capsys, drawn, cell="tia_missing")
-    assert code == 2
-    assert output.strip() == f"guard-ring check FAIL: no cell tia_missing in {drawn}"
-
+# Missing and garbled files are in tests/test_checks_inputs.py.
 
 def test_layout_without_a_pair_fails(capsys, drawn):
     code, output = run(capsys, drawn, cell="tia_rail")

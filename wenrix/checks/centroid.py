@@ -2,12 +2,11 @@
 # wenrix/checks/centroid.py        common centroid and end dummies of each pair
 # ==============================================================================
 
-import argparse
 import sys
 from fractions import Fraction
 
 from wenrix.checks import pairs
-from wenrix.checks.connect import CELL, GDS, CheckError, Nets, load
+from wenrix.checks.connect import CheckError, Nets, arguments, columns, load, verdict
 from wenrix.layout.tech import DBU, GRID
 
 NAME = "common-centroid check"
@@ -132,16 +131,8 @@ HEADING = ["pair", "main/replica/dummy", "main centroid (um)", "replica centroid
 WIDTHS = [6, 20, 22, 23, 9, 9, 0]
 
 
-def line(cells):
-    return "".join(f"{cell:<{width}}" for cell, width in zip(cells, WIDTHS)).rstrip()
-
-
 def main(argv=None):
-    arguments = argparse.ArgumentParser(prog="python3 -m wenrix.checks.centroid",
-                                        description="Common centroid of main and replica gates, with end dummies.")
-    arguments.add_argument("gds", nargs="?", default=GDS)
-    arguments.add_argument("--cell", default=CELL)
-    args = arguments.parse_args(argv)
+    args = arguments("wenrix.checks.centroid", "Common centroid of main and replica gates, with end dummies.", argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
@@ -152,21 +143,15 @@ def main(argv=None):
         return 2
 
     print(f"{NAME}: {args.gds}, cell {args.cell}")
-    print(line(HEADING))
+    print(columns(HEADING, WIDTHS))
     failures = []
     for _, (row, _, missed) in judged:
-        print(line(row))
+        print(columns(row, WIDTHS))
         failures += missed
 
     name, axis, value = worst([(name, difference) for name, (_, difference, _) in judged])
     print(f"largest difference: {nm(abs(value))} nm, {name} {axis}")
-    for failure in failures:
-        print(f"FAIL: {failure}")
-    if failures:
-        print(f"{NAME} FAIL: {len(failures)} misses")
-        return 1
-    print(f"{NAME} PASS: {len(found)} pairs")
-    return 0
+    return verdict(NAME, failures, f"{len(failures)} misses", f"{len(found)} pairs")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # wenrix/checks/connect.py        GDS reading and net connectivity for checks
 # ==============================================================================
 
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -151,3 +152,30 @@ def describe(names):
 
 def box_um(box):
     return f"({box.left * DBU:.3f}, {box.bottom * DBU:.3f}; {box.right * DBU:.3f}, {box.top * DBU:.3f})"
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def arguments(module, description, argv):
+    """GDS path and cell of a check's command line."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("gds", nargs="?", default=GDS)
+    parser.add_argument("--cell", default=CELL)
+    return parser.parse_args(argv)
+
+
+def columns(cells, widths):
+    return "".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
+
+
+def verdict(name, failures, failed, passed):
+    """Prints each failure and the last line; returns the exit code."""
+    for failure in failures:
+        print(f"FAIL: {failure}")
+    if failures:
+        print(f"{name} FAIL: {failed}")
+        return 1
+    print(f"{name} PASS: {passed}")
+    return 0

@@ -2,14 +2,13 @@
 # wenrix/checks/heads.py        licon slots in each poly resistor head
 # ==============================================================================
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
 
 import klayout.db as db
 
-from wenrix.checks.connect import CELL, GDS, CheckError, box_um, load
+from wenrix.checks.connect import CheckError, arguments, box_um, columns, load, verdict
 from wenrix.layout.tech import DBU, LAYERS
 
 NAME = "resistor-head check"
@@ -152,10 +151,6 @@ HEADING = ["resistor at (um)", "w (um)", "l (um)", "head", "slots", "head", "slo
 WIDTHS = [22, 8, 8, 8, 7, 8, 0]
 
 
-def line(cells):
-    return "".join(f"{cell:<{width}}" for cell, width in zip(cells, WIDTHS)).rstrip()
-
-
 def row(resistor):
     cells = [resistor.position, f"{resistor.width * DBU:.3f}", f"{resistor.length * DBU:.3f}"]
     for head in resistor.heads:
@@ -164,11 +159,7 @@ def row(resistor):
 
 
 def main(argv=None):
-    arguments = argparse.ArgumentParser(prog="python3 -m wenrix.checks.heads",
-                                        description="Licon slots in both heads of every poly resistor.")
-    arguments.add_argument("gds", nargs="?", default=GDS)
-    arguments.add_argument("--cell", default=CELL)
-    args = arguments.parse_args(argv)
+    args = arguments("wenrix.checks.heads", "Licon slots in both heads of every poly resistor.", argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
@@ -178,21 +169,16 @@ def main(argv=None):
         return 2
 
     print(f"{NAME}: {args.gds}, cell {args.cell}")
-    print(line(HEADING))
+    print(columns(HEADING, WIDTHS))
     for resistor in resistors:
-        print(line(row(resistor)))
+        print(columns(row(resistor), WIDTHS))
 
     resistor, head = fewest(resistors)
     print(f"fewest slots: {head.slots} of {head.needed}, {head.side} head of the resistor at {resistor.position}")
     missed = failures(resistors)
-    for failure in missed:
-        print(f"FAIL: {failure}")
     heads = 2 * len(resistors)
-    if missed:
-        print(f"{NAME} FAIL: {len(missed)} of {heads} heads")
-        return 1
-    print(f"{NAME} PASS: {len(resistors)} resistors, {heads} heads, each with its licon slots")
-    return 0
+    return verdict(NAME, missed, f"{len(missed)} of {heads} heads",
+                   f"{len(resistors)} resistors, {heads} heads, each with its licon slots")
 
 
 if __name__ == "__main__":

@@ -2,13 +2,12 @@
 # wenrix/checks/rings.py        guard ring around each input pair
 # ==============================================================================
 
-import argparse
 import sys
 
 import klayout.db as db
 
 from wenrix.checks import pairs
-from wenrix.checks.connect import CELL, GDS, CheckError, Nets, box_um, describe, load
+from wenrix.checks.connect import CheckError, Nets, arguments, box_um, columns, describe, load, verdict
 from wenrix.layout.tech import DBU
 
 NAME = "guard-ring check"
@@ -78,16 +77,8 @@ HEADING = ["pair", "ring", "tap", "net", "ring box (um)", "least width (um)"]
 WIDTHS = [6, 8, 5, 10, 38, 0]
 
 
-def line(cells):
-    return "".join(f"{cell:<{width}}" for cell, width in zip(cells, WIDTHS)).rstrip()
-
-
 def main(argv=None):
-    arguments = argparse.ArgumentParser(prog="python3 -m wenrix.checks.rings",
-                                        description="Closed guard ring of the right tap type around each input pair.")
-    arguments.add_argument("gds", nargs="?", default=GDS)
-    arguments.add_argument("--cell", default=CELL)
-    args = arguments.parse_args(argv)
+    args = arguments("wenrix.checks.rings", "Closed guard ring of the right tap type around each input pair.", argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
@@ -98,21 +89,16 @@ def main(argv=None):
         return 2
 
     print(f"{NAME}: {args.gds}, cell {args.cell}")
-    print(line(HEADING))
+    print(columns(HEADING, WIDTHS))
     failures = []
     for pair in found:
         row, failure = judge(nets, pair)
-        print(line(row))
+        print(columns(row, WIDTHS))
         if failure:
             failures.append(failure)
 
-    for failure in failures:
-        print(f"FAIL: {failure}")
-    if failures:
-        print(f"{NAME} FAIL: {len(failures)} of {len(found)} pairs")
-        return 1
-    print(f"{NAME} PASS: {len(found)} pairs, each in a closed ring on its rail")
-    return 0
+    return verdict(NAME, failures, f"{len(failures)} of {len(found)} pairs",
+                   f"{len(found)} pairs, each in a closed ring on its rail")
 
 
 if __name__ == "__main__":
