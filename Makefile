@@ -18,7 +18,7 @@ REBUILT  := build/views/tia.spice
 ENV_ID   := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
 INSTALL  := build/install/$(ENV_ID).stamp
 
-.PHONY: lock install lut bound size resize schematic layout layout-check signoff check clean
+.PHONY: lock install lut bound size resize schematic layout layout-check signoff check mutants clean
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -123,6 +123,12 @@ check: $(INSTALL)
 	    if [ $$step = signoff_bgr ]; then echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+# Each planted bug of tests/mutants applied to a copy of the checkout, with the
+# test that it names run there; every one must fail. Outside check, since it
+# runs those tests once with and once without each bug.
+mutants: $(INSTALL) $(LUT_DONE)
+	$(PYTHON) tests/mutants/run.py --jobs 2
 
 clean:
 	rm -rf build
