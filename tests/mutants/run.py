@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[2]
 MUTANTS = ROOT / "tests/mutants"
-HEADER  = ("Deliberate test bug:", "Issue 17:", "Caught by:")
+HEADER  = (r"Deliberate test bug: \S", r"Issue \d+: \S", r"Caught by: \S")
 
 
 class MutantError(Exception):
@@ -28,8 +28,9 @@ class MutantError(Exception):
 def header(patch):
     """The three header lines of a planted bug, and the test that it names."""
     lines = patch.read_text().splitlines()
-    if len(lines) < 4 or any(not line.startswith(start) for line, start in zip(lines, HEADER)):
-        raise MutantError(f"{patch.name}: the first lines must start with {', '.join(HEADER)}")
+    if len(lines) < 4 or any(not re.match(start, line) for line, start in zip(lines, HEADER)):
+        raise MutantError(f"{patch.name}: the first lines must be 'Deliberate test bug: ...', "
+                          f"'Issue N: ...' and 'Caught by: tests/test_FILE.py::test_NAME'")
     test = lines[2].removeprefix("Caught by:").strip()
     if not re.fullmatch(r"tests/test_\w+\.py::test_\w+(\[[^\]]+\])?", test):
         raise MutantError(f"{patch.name}: '{test}' is no test of tests/")
