@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from wenrix import bandgap, cli, simulate
-from wenrix.size import SizeError, law_length
+from wenrix.size import SizeError, law_current, law_length
 from wenrix.tables import open_tables
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -51,8 +51,32 @@ def sizing():
     return json.loads(SIZING.read_text())
 
 
+@pytest.fixture(scope="module")
+def design(spec, sizing):
+    """Sizes and predictions from the code, with R1 of the committed units."""
+    tables = bandgap.open_points(spec)
+    length = law_length(spec.iref, tables[0])
+    current, sizes, body, segments, entries = bandgap.candidate(spec, tables, length,
+                                                                sizing["devices"]["r1"]["units"])
+    return {"current": current, "sizes": sizes, "body": body, "segments": segments, "entries": entries}
+
+
 def thermal(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+# last place of each rounded figure of sizing.json
+PLACES = {"branch_ua": 1e-4, "vref_v": 1e-5, "iref_ua": 1e-4, "law_ua": 1e-4, "iref_err_pct": 1e-3,
+          "idd_ma": 1e-5}
+
+
+def same_predictions(computed, committed):
+    assert [(entry["corner"], entry["temp"]) for entry in computed] == \
+           [(entry["corner"], entry["temp"]) for entry in committed]
+    for entry, own in zip(computed, committed):
+        assert set(entry) == set(own)
+        for key, place in PLACES.items():
+            assert entry[key] == pytest.approx(own[key], abs=1.5 * place), (entry["corner"], entry["temp"], key)
 
 
 # ------------------------------------------------------------------------------
@@ -86,6 +110,17 @@ def test_r2_over_r1_cancels_the_vbe_slope(spec, sizing):
     hand = -slope / (BOLTZMANN / CHARGE * math.log(8))
     assert sizing["r2_over_r1"] == pytest.approx(hand, rel=0.04)
     assert units >= 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_law_current_by_hand(spec, sizing, corner, temp):
+    # ratio (k/q) T ln 8 / R1, R1 of the law's length at this corner's sheet
+    tables = open_tables(TABLES, "sky130", corner, temp)
+    fit = tables.resistor(spec.iref["resistor"])
+    r1 = fit["sheet"] * sizing["law"]["l"] / fit["w"] + fit["end"]
+    hand = spec.iref["ratio"] * thermal(temp) * math.log(8) / r1 * 1e6
+    assert law_current(spec.iref, tables, sizing["law"]["l"]) == pytest.approx(hand, rel=1e-3)
 
 
 def test_box_tempco_of_a_known_parabola():
@@ -142,6 +177,59 @@ def test_least_phase_margin_in_both_orders(order):
     assert bandgap.least_margin([check for check in checks if check["pm_deg"]])["corner"] == "ff"
 
 
+SIDES = [10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 24.0, 28.0, 32.0, 40.0]
+
+
+@pytest.mark.parametrize("sides", [SIDES, [32.0], [20.0, 40.0]], ids=["ten", "one", "two"])
+def test_least_side_at_every_position(sides):
+    for position, least in enumerate(sides):
+        tried = []
+
+        def holds(side):
+            tried.append(side)
+            return side >= least
+
+        assert bandgap.least_side(sides, holds) == least
+        assert len(set(tried)) <= 1 + math.ceil(math.log2(len(sides)))
+
+
+def test_least_side_when_every_side_fails():
+    assert bandgap.least_side(SIDES, lambda side: False) is None
+
+
+def fake_loop(threshold, calls, margins=(70.0, 60.0)):
+    """A loop check that gives the first margin from threshold um of side up
+    and the second below it, and no figure for the sides in calls["missing"]."""
+    def check(spec, netlist, folder, jobs):
+        side = float(Path(folder).name.removeprefix("side_"))
+        calls["sides"].append(side)
+        pm = None if side in calls["missing"] else margins[0] if side >= threshold else margins[1]
+        return [{"corner": corner, "temp": temp, "pm_deg": pm, "fc_mhz": None if pm is None else 10.0}
+                for corner, temp in spec.conditions]
+    return check
+
+
+def test_size_takes_the_least_side_that_holds(tmp_path, monkeypatch, spec, sizing):
+    # the target exactly from 24 um up, a hair under it below
+    target = spec.limits["pm"].low + spec.margins["pm"]
+    calls = {"sides": [], "missing": set()}
+    monkeypatch.setattr(bandgap, "loop_check", fake_loop(24.0, calls, (target, target - 0.01)))
+    result = bandgap.size(spec, jobs=1, work=tmp_path / "work", log=lambda text: None)
+    assert result["devices"]["miller"]["w"] == 24.0 == result["devices"]["miller"]["l"]
+    assert 40.0 in calls["sides"] and 20.0 in calls["sides"]
+    devices = {name: value for name, value in result["devices"].items() if name != "miller"}
+    assert devices == {name: value for name, value in sizing["devices"].items() if name != "miller"}
+    same_predictions(result["predictions"], sizing["predictions"])
+
+
+def test_size_refuses_a_loop_check_that_gives_no_figure(tmp_path, monkeypatch, spec):
+    calls = {"sides": [], "missing": set(SIDES)}
+    monkeypatch.setattr(bandgap, "loop_check", fake_loop(0.0, calls))
+    with pytest.raises(SizeError, match="no Miller side"):
+        bandgap.size(spec, jobs=1, work=tmp_path / "work", log=lambda text: None)
+    assert calls["sides"] == [40.0]
+
+
 # ------------------------------------------------------------------------------
 # Predictions against the benches
 # ------------------------------------------------------------------------------
@@ -155,21 +243,41 @@ def bench(spec, name, corner, temp, netlist):
     return text.replace("$ROOT", str(ROOT))
 
 
-def test_predicted_vref_against_the_op_bench(tmp_path, spec, sizing):
+def test_sizes_equal_the_committed_ones(design, sizing):
+    devices, sizes = sizing["devices"], design["sizes"]
+    for name in ("mirror", "iref", "tail", "pair", "load", "stage2"):
+        assert sizes[name] == devices[name]["m"], name
+    assert sizes["stage2_load"] == devices["stage2_load"]
+    assert design["segments"] == devices["r2"]["segments"]
+    assert design["body"] / design["segments"] == pytest.approx(devices["r2"]["l"], abs=1e-4)
+    assert design["current"] * 1e6 == pytest.approx(sizing["branch_ua_tt27"], abs=1e-4)
+    assert sizes["offset_mv"] == sizing["offset_sigma_mv"]
+
+
+def test_predictions_equal_the_committed_ones(design, sizing):
+    same_predictions(design["entries"], sizing["predictions"])
+    assert bandgap.tempcos(design["entries"]) == pytest.approx(sizing["tempco_ppm"], abs=0.015)
+
+
+def test_predictions_against_the_op_bench(tmp_path, spec, design):
     netlist = (ROOT / "views/bgr/bgr.spice").read_text()
-    predicted = {(entry["corner"], entry["temp"]): entry for entry in sizing["predictions"]}
+    predicted = {(entry["corner"], entry["temp"]): entry for entry in design["entries"]}
     for temp in (-40.0, 27.0, 125.0):
         text = bench(spec, "bgr_op", "tt", temp, netlist)
         figures = simulate.run(text, tmp_path / f"op_{temp:g}")
         entry = predicted[("tt", temp)]
         assert figures["vref_v"] == pytest.approx(entry["vref_v"], abs=5e-3)
         assert figures["iref_ua"] == pytest.approx(entry["iref_ua"], rel=0.01)
+        assert figures["law_ua"] == pytest.approx(entry["law_ua"], rel=2e-3)
+        # One branch is about a tenth of the supply current, and the model
+        # reads within 4.5 % of the bench at the ends of the box.
+        assert figures["idd_ma"] == pytest.approx(entry["idd_ma"], rel=0.05)
 
 
-def test_predicted_tempco_against_the_temp_bench(tmp_path, spec, sizing):
+def test_predicted_tempco_against_the_temp_bench(tmp_path, spec, design):
     netlist = (ROOT / "views/bgr/bgr.spice").read_text()
     figures = simulate.run(bench(spec, "temp", "tt", 27.0, netlist), tmp_path / "temp")
-    predicted = sizing["tempco_ppm"]["tt"]
+    predicted = bandgap.tempcos(design["entries"])["tt"]
     # a factor of two either way is caught
     assert 0.5 < predicted / figures["tc_ppm"] < 2.0
 

@@ -637,34 +637,58 @@ def sizing_of(spec, length, units, body, segments, sizes, side, guess):
 
 
 def open_points(spec):
+    """Tables at tt 27 C, at every corner and temperature of the rows, and at
+    tt at the cold and hot ends of the box."""
     try:
         reference = open_tables(spec.tables, spec.kit, "tt", 27.0)
         points = {(corner, temp): open_tables(spec.tables, spec.kit, corner, temp)
                   for corner, temp in spec.conditions}
+        cold, hot = (open_tables(spec.tables, spec.kit, "tt", temp) for temp in SPAN)
     except TableError as error:
         raise SizeError(str(error)) from None
-    return reference, points
+    return reference, points, cold, hot
+
+
+def candidate(spec, tables, length, units):
+    """Branch current, device sizes, R2 and predictions with R1 of units law
+    resistors; tables as open_points gives them."""
+    reference, points, cold, hot = tables
+    ratio = int(spec.parts["pnp_ratio"])
+    current = branch_current(reference, units * unit_ohms(reference, spec, length), ratio)
+    sizes = device_sizes(spec, reference, current, units)
+    body, segments = r2_geometry(spec, hot, cold, length, units)
+    entries = predict(spec, points, length, units, body, segments, sizes)
+    return current, sizes, body, segments, entries
+
+
+def least_side(sides, holds):
+    """The least of the ascending sides for which holds(side) is true, or None
+    when the largest fails. The phase margin grows with the side, so the list
+    is bisected and the largest is tried first."""
+    if not holds(sides[-1]):
+        return None
+    low, high = -1, len(sides) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if holds(sides[middle]):
+            high = middle
+        else:
+            low = middle
+    return sides[high]
 
 
 def size(spec, jobs=None, work=None, log=print):
     """Sizes the bandgap; returns the sizing dictionary. Nothing is written
     here."""
-    reference, points = open_points(spec)
-    try:
-        cold, hot = (open_tables(spec.tables, spec.kit, "tt", temp) for temp in SPAN)
-    except TableError as error:
-        raise SizeError(str(error)) from None
+    tables = open_points(spec)
+    reference = tables[0]
     length = law_length(spec.iref, reference)
-    ratio = int(spec.parts["pnp_ratio"])
 
     # branch current: the largest whose predictions hold; of those that miss,
     # the one with the fewest misses and the least current is reported
     chosen, closest = None, None
     for units in sorted(spec.branch["units"]):
-        current = branch_current(reference, units * unit_ohms(reference, spec, length), ratio)
-        sizes = device_sizes(spec, reference, current, units)
-        body, segments = r2_geometry(spec, hot, cold, length, units)
-        entries = predict(spec, points, length, units, body, segments, sizes)
+        current, sizes, body, segments, entries = candidate(spec, tables, length, units)
         verdicts = judge(spec, entries)
         log(f"  R1 of {units} law units, {current * 1e6:.3f} uA a branch: "
             + ", ".join(f"{name} {value:g} {'holds' if holds else 'misses'}" for name, value, holds in verdicts))
@@ -692,8 +716,7 @@ def size(spec, jobs=None, work=None, log=print):
     sides = sorted(spec.miller["sides"])
     results = {}
 
-    def holds(index):
-        side = sides[index]
+    def holds(side):
         if side not in results:
             netlist, _ = render(sizing_of(spec, length, units, body, segments, sizes, side, guess))
             checks = loop_check(spec, netlist, work / f"side_{side:g}", jobs)
@@ -704,21 +727,12 @@ def size(spec, jobs=None, work=None, log=print):
                                          for check in checks))
         return results[side][1]
 
-    # The margin grows with the side, so the least side that holds is found
-    # by bisection over the list.
     try:
-        if not holds(len(sides) - 1):
+        side = least_side(sides, holds)
+        if side is None:
             least = least_margin(results[sides[-1]][0])
             raise SizeError(f"infeasible: no Miller side reaches {target:g} deg; the largest gave "
                             f"{least['pm_deg']} deg at {least['corner']} {least['temp']:g} C")
-        low, high = -1, len(sides) - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if holds(middle):
-                high = middle
-            else:
-                low = middle
-        side = sides[high]
         checks = results[side][0]
     finally:
         if own:
