@@ -177,12 +177,16 @@ def test_least_phase_margin_in_both_orders(order):
     assert bandgap.least_margin([check for check in checks if check["pm_deg"]])["corner"] == "ff"
 
 
+# ------------------------------------------------------------------------------
+# Miller side
+# ------------------------------------------------------------------------------
+
 SIDES = [10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 24.0, 28.0, 32.0, 40.0]
 
 
 @pytest.mark.parametrize("sides", [SIDES, [32.0], [20.0, 40.0]], ids=["ten", "one", "two"])
 def test_least_side_at_every_position(sides):
-    for position, least in enumerate(sides):
+    for least in sides:
         tried = []
 
         def holds(side):
