@@ -257,6 +257,29 @@ def test_thd_pct_agrees_with_fft_and_fourier(tmp_path):
     assert figures["thd_pct"] == pytest.approx(float(re.search(r"THD:\s*(\S+)\s*%", log)[1]), abs=0.1)
 
 
+# tia_core_harmonics.sp puts h4, h7 and h10 volts at 4, 7 and 10 f_thd on a
+# fundamental of r_t A, so every volt of it lies above the third harmonic and
+# the tenth is the last one that the bench reads. The bench reads each case
+# within 0.25 % of the hand value.
+
+@pytest.mark.parametrize("h4, h7, h10", [(5e-3, 0, 0), (0, 5e-3, 0), (0, 0, 5e-3), (3e-3, 2e-3, 4e-3)],
+                         ids=["fourth", "seventh", "tenth", "mixed"])
+def test_thd_pct_of_high_harmonics(tmp_path, h4, h7, h10):
+    r_t = 500
+    status, figures = simulate(tmp_path, "tran", "tia_core_harmonics", r_t=r_t, h4=h4, h7=h7, h10=h10)
+    assert status == 0
+    fundamental = r_t * CORNER["ipp_thd"] / 2
+    assert figures["thd_pct"] == pytest.approx(100 * math.hypot(h4, h7, h10) / fundamental, rel=0.01)
+
+
+def test_thd_pct_reads_the_last_period(tmp_path):
+    """tia_core_onset.sp is linear through the first period and follows the
+    square law from 1.25 periods on."""
+    status, figures = simulate(tmp_path, "tran", "tia_core_onset", r_t=500, a_sq=2e5)
+    assert status == 0
+    assert figures["thd_pct"] == pytest.approx(square_law_thd_pct(500, 2e5), abs=0.1)
+
+
 @pytest.mark.parametrize("r_t", [0, 0.1])
 def test_zero_transimpedance_prints_no_thd_pct(tmp_path, r_t):
     status, figures = simulate(tmp_path, "tran", "tia_core_square", r_t=r_t, a_sq=0)
