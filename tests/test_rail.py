@@ -20,9 +20,11 @@ DECK   = ROOT / "benches/op.sp"
 # The committed bias inverter is made of the core's own 5 um fingers, as the
 # tables are, and the model reads the bias source's triode from the tables'
 # V_DS grid. Against op.sp, its V_Y and VDDA are held to this much and its
-# supply current to this share. The hand-sized rail of 356cac0 had a narrow
-# single-finger bias inverter in another model bin, and takes the wider
-# tolerance.
+# supply current to this share. op.sp draws the bandgap's budget from VDD
+# (IBGR), which supply_ma adds as bandgap_ma, so both count the same currents;
+# the model's supply came within 1.7 % at ss -40 C and 0.2 % at tt 27 C. The
+# hand-sized rail of 356cac0 had a narrow single-finger bias inverter in
+# another model bin, and takes the wider tolerance.
 RAIL_TOLERANCE   = 0.006     # V
 SUPPLY_TOLERANCE = 0.05
 HAND_TOLERANCE   = 0.015     # V
@@ -121,6 +123,12 @@ def test_bias_inverter_takes_the_core_fingers(search, nfet, pfet, widths):
     else:
         assert (sizes.bias.wn, sizes.bias.wp) == widths
         assert sizes.n == 4 and sizes.source.output == 16
+
+
+def test_supply_counts_both_inverters_the_bias_and_the_mirror():
+    point = rail.Operating(scale=1.0, iref=20e-6, v_y=1.56, vdda=1.56, headroom=0.24, state=rail.REGULATING,
+                           inverter=150e-6, bias=40e-6, mirror=7e-6)
+    assert point.supply == pytest.approx(2 * 150e-6 + 40e-6 + 7e-6, rel=1e-12)
 
 
 @pytest.mark.parametrize("rising", [True, False])

@@ -564,9 +564,10 @@ def static_solve(condition, design, code, current, guess, jacobian=None):
                      f"{current * 1e6:.1f} uA did not converge")
 
 
-def distortion(condition, design, code=0, bias=None):
-    """THD of OUTP - OUTN in % for the unipolar ipp_thd sine, from the static
-    transfer sampled over one period."""
+def static_transfer(condition, design, code=0, bias=None):
+    """Photocurrent of the unipolar ipp_thd sine at SAMPLES points of one
+    period, A, and OUTP - OUTN of the static solve at each, V. The replica
+    half carries no signal, so the difference is minus the main output."""
     params = condition.params
     volts = (bias or Bias(condition, design)).volts
     amplitude = params["ipp_thd"] / 2
@@ -581,14 +582,34 @@ def distortion(condition, design, code=0, bias=None):
     for level in levels:
         state, jacobian = static_solve(condition, design, code, amplitude * (1 + level), state, jacobian)
         solved[level] = state[1]
-    outputs = np.array([solved[level] for level in sines])
+    currents = amplitude * (1 + sines)
+    outputs = -np.array([solved[level] for level in sines])
+    return currents, outputs
 
-    spectrum = np.abs(np.fft.rfft(-outputs)) / SAMPLES
+
+def harmonic_distortion(samples, harmonics=HARMONICS):
+    """THD in % of one period of a waveform, harmonics 2 to harmonics over
+    the fundamental."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 2 * harmonics + 1:
+        raise ModelError(f"{harmonics} harmonics take at least {2 * harmonics + 1} samples a period")
+    if not np.all(np.isfinite(samples)):
+        raise ModelError("the waveform holds a value that is not a number")
+    spectrum = np.abs(np.fft.rfft(samples)) / samples.size
     fundamental = spectrum[1]
     if not fundamental > 0:
-        raise ModelError(f"{condition.corner} {condition.temp:g} C: the output does not move")
-    harmonics = spectrum[2:HARMONICS + 1]
-    return 100 * math.sqrt(float(np.sum(harmonics ** 2))) / fundamental
+        raise ModelError("the waveform has no fundamental")
+    return 100 * math.sqrt(float(np.sum(spectrum[2:harmonics + 1] ** 2))) / fundamental
+
+
+def distortion(condition, design, code=0, bias=None):
+    """THD of OUTP - OUTN in % for the unipolar ipp_thd sine, from the static
+    transfer sampled over one period."""
+    _, outputs = static_transfer(condition, design, code, bias)
+    try:
+        return harmonic_distortion(outputs)
+    except ModelError as error:
+        raise ModelError(f"{condition.corner} {condition.temp:g} C: {error}") from None
 
 
 # ------------------------------------------------------------------------------
