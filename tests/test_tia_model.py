@@ -154,7 +154,7 @@ def test_distortion_matches_tran_bench(model, schematic):
 
 
 def test_distortion_at_the_cold_corner_matches_tran_bench(railed, wired):
-    spec, design, conditions = railed
+    _, design, conditions = railed
     condition = conditions[COLD]
     predicted = tia.distortion(condition, design, 0, tia.Bias(condition, design))
     measured = wired[("tran", *COLD, 0)]["thd_pct"]
