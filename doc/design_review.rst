@@ -61,8 +61,10 @@ The findings R1 to R13 are listed below.
      - Cores sized for about 150 µA or more per inverter at ss −40 °C, and gm R_F ≥ 3 at the low gain.
      - `wenrix size tia` estimates THD at every corner from the static transfer and an FFT, and the
        binding row thd is measured by benches/tran.sp on the extracted netlist. tests/test_tia_model.py
-       holds the estimate within 1 point of tran.sp at tt 27 °C, code 0, and tests/test_benches.py holds
-       tran.sp within 0.1 point of a numpy FFT and of ngspice's fourier on the same waveform.
+       holds the estimate within 25 % of tran.sp at tt 27 °C and within 10 % at ss −40 °C with the wiring
+       allowance, both at code 0, and tests/test_benches.py holds tran.sp within 0.1 point of a numpy FFT
+       and of ngspice's fourier on the same waveform, and against waveforms with known harmonics up to
+       the tenth.
    * - R5
      - Two binary legs cannot reach four evenly spaced gains.
      - medium

@@ -28,6 +28,7 @@ The make targets are listed below.
 | layout-check | the project's own layout checks of build/gds/tia.gds: guard rings (`python3 -m wenrix.checks.rings`), common centroid of the input pairs (`wenrix.checks.centroid`) and the licon slots of every poly-resistor head (`wenrix.checks.heads`) |
 | signoff | resize, layout and schematic, then `wenrix signoff tia` and `wenrix signoff bgr`, which run `signoff run signoff/tia.toml` and `signoff run signoff/bgr.toml` |
 | check | install, lut, bound, resize, layout, schematic, layout-check, both sign-off runs, the pending list, then pytest, printing each step's time; a pytest run that collects no test fails |
+| mutants | applies each deliberate test bug of tests/mutants/ to a copy of the checkout and runs the test that it names there, which must fail (not run in CI) |
 
 ## 2 Sign-off
 
@@ -47,4 +48,4 @@ The repository holds the sources below. Nothing in build/ is committed.
 | benches/ | ngspice benches of the TIA (ac, noise, steps, tran, op, dc, range, loop), of the bandgap (bgr_op, temp, psrr, startup, bgr_loop) and of the bandgap biasing the TIA (ramp) |
 | signoff/ | tia.toml, bgr.toml, the locked limits copies and the pending list |
 | doc/ | design_review.rst, tia.md (the block's datasheet), tia_core.md (the core's datasheet), size_tia.md (sizing method), bgr.md (the bandgap's datasheet and sizing), lut.md (device tables), bound.md (transimpedance limit) |
-| tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for the deliberate test bugs that signoff/tia.toml plants as [[fault]] entries |
+| tests/ | pytest tests; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for the deliberate test bugs that signoff/tia.toml plants as [[fault]] entries, mutants/ for the deliberate bugs in the tool's own code, each naming the test that must catch it |

@@ -145,7 +145,30 @@ tests/test_tia_model.py runs the committed sizes through the model with no allow
 | 2 | 60.380 / 60.385 | 2.5015 / 2.5025 | 0.339 / 0.345 |
 | 3 | 63.380 / 63.384 | 2.2032 / 2.2071 | 0.306 / 0.305 |
 
-The test holds Z_T and bandwidth within 5 %, and peaking within 5 % or 0.02 dB, whichever is larger, because a 5 % share of a peaking of a fraction of a dB is below the model's resolution. The noise integral at code 3 was 0.1862 µA against 0.1960 µA from .noise (limit 10 %), and THD at code 0 was 1.121 % against 1.341 % from tran.sp (limit 1 point). Without the allowance the bandwidth at code 3 is 2.203 GHz, against 1.733 GHz with it (section 4).
+The test holds Z_T and bandwidth within 5 %, and peaking within 5 % or 0.02 dB, whichever is larger, because a 5 % share of a peaking of a fraction of a dB is below the model's resolution. The noise integral at code 3 was 0.1862 µA against 0.1960 µA from .noise (limit 10 %), and THD at code 0 was 1.121 % against 1.341 % from tran.sp (limit 25 %).
+
+The same test runs the schematic again with the wiring allowance of specs/tia.toml put in as the sizing's ngspice check puts it (`size.check_netlist`), so every allowance term is held against ngspice. The run on the tree of commit 2f86978 printed the figures below (model first). The limits are 0.05 dB on Z_T, 1 % on bandwidth and 0.03 dB on peaking.
+
+| Code | Z_T (dBΩ) | BW (GHz) | Peaking (dB) |
+|---|---|---|---|
+| 0 | 54.444 / 54.451 | 2.5014 / 2.4973 | 0.374 / 0.384 |
+| 1 | 57.379 / 57.384 | 2.2337 / 2.2329 | 0.393 / 0.401 |
+| 2 | 60.380 / 60.385 | 2.0371 / 2.0385 | 0.447 / 0.452 |
+| 3 | 63.380 / 63.384 | 1.7328 / 1.7358 | 0.259 / 0.259 |
+
+With the allowance, THD at ss −40 °C, code 0, was 3.035 % against 3.218 % from tran.sp (limit 10 %). At the hot corners the model's THD reads low, by 29 % at ss 125 °C and 50 % at ff 125 °C, and no test holds those points. The binding THD row is worst at ss −40 °C, where the model is close.
+
+tests/cases/size_tt27.toml is a small sizing case that runs the whole search, its ngspice check included, at tt 27 °C alone, on a grid of 4 or 8 nfet and 8 or 12 pfet fingers with 8 or 16 source fingers. It takes about 2 s. On the tree of commit 4608224 the four cores with 8 source fingers missed THD, and the search picked 4 + 8 fingers with 16 source fingers at 0.494 mA. tests/test_size.py holds that pick and its figures against a hand calculation and against the check's own ngspice runs, as listed below.
+
+| Figure | Model | Check | Tolerance | By hand |
+|---|---|---|---|---|
+| Z_T at code 3 (dBΩ) | 61.568 | 61.574 | 0.05 dB | 61.5685 from the trip point's gm and gds and R_F3 of 5.5 µm; 5.45 µm gives 61.49, below the 61.5 target |
+| BW (GHz) | 2.004 | 2.008 | 3 % | |
+| Peaking (dB) | 0.5145 | 0.5212 | 0.03 dB | |
+| Noise (µA rms) | 0.2143 | 0.2344 | 15 % | |
+| THD (%) | 1.447 | 1.673 | 25 % | |
+| idd (mA) | 0.4936 | 0.495 | 1 % | 0.4936, two inverters, the bias inverter, 5/2 of IREF in the mirrors and the 0.1 mA budget |
+| Least gain step (dB) | 2.9992 | 2.9979 | 0.02 dB | |
 
 tests/test_rail.py sets the rail model against benches/op.sp on the committed tia schematic at tt 27 °C and ss −40 °C. It holds V_Y and VDDA within 6 mV and the supply current within 5 %, and the state must be the one that op.sp's headroom at IREF × 1.1 gives. The run named in section 5 printed the figures below (model first).
 
