@@ -3,24 +3,36 @@ BGR amplifier loop gain by double injection
 * benches/bgr_loop.sp        loop gain and margins of the bandgap loop
 * ==============================================================================
 
-* supplies
-VDD   VDD   0  {vdd}
-VSS   VSS   0  0
+.include $ROOT/views/bgr/iref_law.spice
+
+* supplies, the bandgap's through its own ammeter
+VDD   VDD   0     {vdd}
+VSS   VSS   0     0
+VBGR  VDD   VDDB  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
 VIR   IREF  IRD  0
 xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 
+* law, into an ammeter
+xlaw  LAW   VSS  iref_law
+VLAW  LAW   0    0
+
 * halves, with the loop broken between the amplifier output VX and the gates VG
-xcore VDD VSS VG VA VB VREF IREF bgr_core
-xamp  VDD VSS VA VB VX VG bgr_amp
+xcore VDDB VSS VG VA VB VREF IREF bgr_core
+xamp  VDDB VSS VA VB VX VG bgr_amp
 
 * probes, voltage in series and current into VG
 vi    VG    VX   dc 0 ac 0
 ii    0     VG   dc 0 ac 0
 
 .control
+* the operating point that both ac analyses linearise, for wenrix.state
+op
+set filetype=ascii
+write state.raw
+
 * voltage injection
 alter vi acmag = 1
 ac dec 20 1k 1g

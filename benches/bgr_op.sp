@@ -5,9 +5,10 @@ BGR operating point and IREF against its law
 
 .include $ROOT/views/bgr/iref_law.spice
 
-* supplies
-VDD   VDD   0  {vdd}
-VSS   VSS   0  0
+* supplies, the bandgap's through its own ammeter
+VDD   VDD   0     {vdd}
+VSS   VSS   0     0
+VBGR  VDD   VDDB  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
@@ -18,10 +19,13 @@ xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
 
-xdut VDD VSS VREF IREF bgr
+xdut VDDB VSS VREF IREF bgr
 
 .control
+* every node, current and law of the solution, for wenrix.state
 op
+set filetype=ascii
+write state.raw
 
 let vref_v  = v(VREF)
 let iref_ua = i(VIR) * 1e6

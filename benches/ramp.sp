@@ -3,14 +3,21 @@ BGR and TIA power-up on a supply ramp
 * benches/ramp.sp        power-up of tia biased by bgr
 * ==============================================================================
 
+.include $ROOT/views/bgr/iref_law.spice
+
 * supply ramp
 * op takes the dc value and tran the waveform, so the DC solution is the one at
 * full VDD and the transient starts from 0 V. The control section checks this
 * on every run.
-VDD   VDD   0  dc {vdd} pwl(0 0 {t_start} {vdd})
-VSS   VSS   0  0
+VDD   VDD   0     dc {vdd} pwl(0 0 {t_start} {vdd})
+VSS   VSS   0     0
 
-xbgr  VDD   VSS   VREF  IREF  bgr
+* bgr, with ammeters on its supply and IREF, and its law beside it
+VBGR  VDD   VDDB  0
+xbgr  VDDB  VSS   VREF  IRB   bgr
+VIR   IRB   IREF  0
+xlaw  LAW   VSS   iref_law
+VLAW  LAW   0     0
 
 * Newton starts from a biased mirror
 * Without it, ss 27 C reached its operating point only after dynamic gmin
@@ -33,10 +40,13 @@ xcore VDDA  VDD   VSS   IN    OUTP  OUTN  VDD  VDD  tia_core
 .option method=gear
 
 .control
-* DC solution, kept in the constants plot across the transient
+* DC solution, written for wenrix.state and kept in the constants plot
+* across the transient
 let vdda_dc  = 0
 let icore_dc = 0
 op
+set filetype=ascii
+write state.raw
 let vdd_dc = v(VDD)
 if abs(vdd_dc - supply) gt 1e-6
   echo error: the DC solution is at $&vdd_dc V, not at full VDD

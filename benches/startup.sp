@@ -3,19 +3,26 @@ BGR start-up on a supply ramp
 * benches/startup.sp        state and settling of VREF and IREF after a ramp
 * ==============================================================================
 
-* supply ramp
+.include $ROOT/views/bgr/iref_law.spice
+
+* supply ramp, the bandgap's through its own ammeter
 * op takes the dc value and tran the waveform, so the DC solution is the one at
 * full VDD and the transient starts from 0 V. Without dc, op would take the
 * waveform's 0 V. The control section checks this on every run.
-VDD   VDD   0  dc {vdd} pwl(0 0 {t_start} {vdd})
-VSS   VSS   0  0
+VDD   VDD   0     dc {vdd} pwl(0 0 {t_start} {vdd})
+VSS   VSS   0     0
+VBGR  VDD   VDDB  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
 VIR   IREF  IRD  0
 xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 
-xdut VDD VSS VREF IREF bgr
+* law, into an ammeter
+xlaw  LAW   VSS  iref_law
+VLAW  LAW   0    0
+
+xdut VDDB VSS VREF IREF bgr
 
 .csparam supply = {vdd}
 
@@ -24,10 +31,13 @@ xdut VDD VSS VREF IREF bgr
 .option method=gear
 
 .control
-* DC solution, kept in the constants plot across the transient
+* DC solution, written for wenrix.state and kept in the constants plot
+* across the transient
 let vref_dc = 0
 let iref_dc = 0
 op
+set filetype=ascii
+write state.raw
 let vdd_dc = v(VDD)
 if abs(vdd_dc - supply) gt 1e-6
   echo error: the DC solution is at $&vdd_dc V, not at full VDD

@@ -3,27 +3,39 @@ BGR temperature coefficient, box method
 * benches/temp.sp        box-method tempco of VREF, -40 to 125 C
 * ==============================================================================
 
-* supplies
-VDD   VDD   0  {vdd}
-VSS   VSS   0  0
+.include $ROOT/views/bgr/iref_law.spice
+
+* supplies, the bandgap's through its own ammeter
+VDD   VDD   0     {vdd}
+VSS   VSS   0     0
+VBGR  VDD   VDDB  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
 VIR   IREF  IRD  0
 xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 
-xdut VDD VSS VREF IREF bgr
+* law, into an ammeter
+xlaw  LAW   VSS  iref_law
+VLAW  LAW   0    0
+
+xdut VDDB VSS VREF IREF bgr
 
 .control
 * One operating point at each temperature, each from the cell's nodeset: a
 * dc sweep of temp starts every point from the one before, and at ss it
-* stepped into the kit resistor's overflow.
+* stepped into the kit resistor's overflow. Every solution is appended to
+* state.raw for wenrix.state, the first one to an empty file.
+set filetype=ascii
+unset appendwrite
 let vref_min_v = 1e9
 let vref_max_v = -1e9
 let vref_27_v = 0
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 27
   option temp = $t
   op
+  write state.raw
+  set appendwrite
   let value = v(VREF)
   if value lt const.vref_min_v
     let const.vref_min_v = value

@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 import json
+import shlex
 import tomllib
 
 import pytest
@@ -33,6 +34,10 @@ CORNER = {
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
+# Every deck of bgr runs with the sign-off's simulator options (gmin), stubs
+# too, so that no helper runs the cell in another configuration.
+OPTIONS = tomllib.loads((ROOT / "signoff/bgr.toml").read_text())["spice"]["options"]
+
 
 @pytest.fixture(scope="module")
 def section(tmp_path_factory):
@@ -41,7 +46,7 @@ def section(tmp_path_factory):
     return path
 
 
-def simulate(folder, section, bench, stub, extra_options=(), patch=None, **params):
+def simulate(folder, section, bench, stub, patch=None, **params):
     """A bench on stub cells: a name in tests/cases, a path, or a list of them."""
     text = (BENCHES / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
     if patch:
@@ -54,7 +59,7 @@ def simulate(folder, section, bench, stub, extra_options=(), patch=None, **param
     cells = stub if isinstance(stub, list) else [stub]
     header += [f".include {section}"]
     header += [f".include {cell if isinstance(cell, Path) else CASES / f'{cell}.spice'}" for cell in cells]
-    header += [f".options {options}" for options in extra_options]
+    header += [f".options {OPTIONS}"]
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([title, *header, body]))
 
@@ -111,9 +116,7 @@ def test_law_ua_is_mirrored_ptat_over_r1(tmp_path, section):
 def test_schematic_iref_against_the_law_by_hand(tmp_path, section):
     # the sized bandgap at tt 27 C; its IREF sits 1.6 % over the law, from
     # the PNPs' departure from U_T ln 8 and the amplifier's offset
-    options = tomllib.loads((ROOT / "signoff/bgr.toml").read_text())["spice"]["options"]
-    status, figures = simulate(tmp_path, section, "bgr_op", ROOT / "views/bgr/bgr.spice",
-                               extra_options=(options,))
+    status, figures = simulate(tmp_path, section, "bgr_op", ROOT / "views/bgr/bgr.spice")
     assert status == 0
     assert figures["iref_ua"] == pytest.approx(law_by_hand() * 1e6 * 1.016, rel=0.01)
 
@@ -181,8 +184,9 @@ def test_t_settle_us_of_rc_after_ramp(tmp_path, section, tau):
     assert figures["ipk_ma"] == pytest.approx((20e-6 + 1.8 / 18e3) * 1e3, rel=1e-3)
 
 
-def test_wrong_final_state_prints_no_t_settle_us(tmp_path, section):
-    status, figures = simulate(tmp_path, section, "startup", "bgr_wrong_state")
+@pytest.mark.parametrize("stub", ["bgr_wrong_state", "bgr_iref_half"], ids=["vref", "iref"])
+def test_wrong_final_state_prints_no_t_settle_us(tmp_path, section, stub):
+    status, figures = simulate(tmp_path, section, "startup", stub)
     assert status == 0
     assert figures["state_err_pct"] == pytest.approx(50, abs=0.1)
     assert "t_settle_us" not in figures
@@ -250,9 +254,7 @@ def test_stand_in_iref_against_the_bgr_schematic(tmp_path, section):
     stand_in = stand_in_ua(tmp_path / "tia", section)
     assert stand_in == pytest.approx(law_by_hand() * 1e6, rel=0.005)
 
-    options = tomllib.loads((ROOT / "signoff/bgr.toml").read_text())["spice"]["options"]
-    status, figures = simulate(tmp_path / "bgr", section, "bgr_op", ROOT / "views/bgr/bgr.spice",
-                               extra_options=(options,))
+    status, figures = simulate(tmp_path / "bgr", section, "bgr_op", ROOT / "views/bgr/bgr.spice")
     assert status == 0
     assert figures["law_ua"] == pytest.approx(stand_in, rel=1e-4)
     assert stand_in == pytest.approx(figures["iref_ua"], rel=0.03)
@@ -308,6 +310,79 @@ def test_dc_solution_without_core_current_is_an_error(tmp_path, section):
     status, figures = simulate(tmp_path, section, "ramp", ramp_cells(), **{**RAMP, "i_core": 0})
     assert status == 0
     assert "state_err_pct" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Physical state
+# ------------------------------------------------------------------------------
+# Each bench writes its operating points to state.raw, and wenrix.state judges
+# them as the bench's post line in signoff/bgr.toml runs it. One stub holds bgr
+# at F1's false point (VB 2.98 V, -5.53 mA, IREF 0.08 times the law), the other
+# at the draw's non-physical sample (VREF -2716.8 V, IREF 0.103 times the law).
+# Each breaks three conditions in every solution, and temp.sp solves 35.
+
+STATE_BENCHES = ["bgr_op", "temp", "psrr", "startup", "bgr_loop", "ramp"]
+SOLUTIONS     = {"temp": 35}
+
+
+def state_of(folder, bench):
+    config = tomllib.loads((ROOT / "signoff/bgr.toml").read_text())
+    entry = next(entry for entry in config["bench"] if entry["deck"] == f"benches/{bench}.sp")
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(CORNER["vdd"])}
+    result = subprocess.run(shlex.split(entry["post"]), cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    return result.returncode, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def state_cells(bench, bgr):
+    if bench == "ramp":
+        return [bgr, CASES / "tia_rail_ramp.spice", CASES / "tia_core_sink.spice"]
+    return bgr
+
+
+@pytest.mark.parametrize("bench", STATE_BENCHES)
+@pytest.mark.parametrize("stub", ["bgr_false_state", "bgr_draw_sample"], ids=["f1", "draw"])
+def test_false_point_breaks_the_state(tmp_path, section, bench, stub):
+    # the loop bench stops with an error after its op, as the stubs have no loop
+    simulate(tmp_path, section, bench, state_cells(bench, stub), **RAMP)
+    status, figures = state_of(tmp_path, bench)
+    assert status == 0
+    assert figures["state_broken"] == 3 * SOLUTIONS.get(bench, 1)
+
+
+def test_false_point_figures(tmp_path, section):
+    simulate(tmp_path, section, "bgr_op", "bgr_false_state")
+    status, figures = state_of(tmp_path, "bgr_op")
+    assert status == 0
+    assert figures["state_node_v"] == pytest.approx(2.98)
+    assert figures["state_idd_ma"] == pytest.approx(-5.53 + 0.08 * law_by_hand() * 1e3, rel=1e-4)
+    assert figures["state_iref_ratio"] == pytest.approx(0.08, rel=1e-4)
+    assert figures["state_vref_v"] == pytest.approx(1.21)
+
+
+@pytest.mark.parametrize("bench", STATE_BENCHES)
+def test_landed_cell_breaks_no_state_condition(tmp_path, section, bench):
+    cells = ROOT / "views/bgr/bgr.spice"
+    patch = None
+    if bench == "ramp":
+        cells = [cells, ROOT / "views/tia/tia_rail.spice", ROOT / "views/tia/tia_core.spice"]
+        patch = ("tran 10n 100u 0 10n", "quit")
+    status, _ = simulate(tmp_path, section, bench, cells, patch=patch)
+    assert status == 0
+    status, figures = state_of(tmp_path, bench)
+    assert status == 0
+    assert figures["state_broken"] == 0
+
+
+def test_bench_without_state_raw_fails(tmp_path, section):
+    patch = ("write state.raw", "* no state written")
+    status, figures = simulate(tmp_path, section, "bgr_op", "bgr_parabola", patch=patch,
+                               vref0=1.2, curve=0, t_vertex=27, iref=20e-6, r_dd=1e6)
+    assert status == 0
+    assert figures
+    status, figures = state_of(tmp_path, "bgr_op")
+    assert status != 0
+    assert not figures
 
 
 # ------------------------------------------------------------------------------
