@@ -5,10 +5,9 @@ BGR amplifier loop gain by double injection
 
 .include $ROOT/views/bgr/iref_law.spice
 
-* supplies, the bandgap's through its own ammeter
-VDD   VDD   0     {vdd}
-VSS   VSS   0     0
-VBGR  VDD   VDDB  0
+* supplies
+VDD   VDD   0  {vdd}
+VSS   VSS   0  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
@@ -20,8 +19,8 @@ xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
 
 * halves, with the loop broken between the amplifier output VX and the gates VG
-xcore VDDB VSS VG VA VB VREF IREF bgr_core
-xamp  VDDB VSS VA VB VX VG bgr_amp
+xcore VDD VSS VG VA VB VREF IREF bgr_core
+xamp  VDD VSS VA VB VX VG bgr_amp
 
 * probes, voltage in series and current into VG
 vi    VG    VX   dc 0 ac 0
@@ -31,6 +30,7 @@ ii    0     VG   dc 0 ac 0
 * the operating point that both ac analyses linearise, for wenrix.state
 op
 set filetype=ascii
+let idd_bgr = -i(VDD)
 write state.raw
 
 * voltage injection

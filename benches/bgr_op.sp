@@ -5,10 +5,9 @@ BGR operating point and IREF against its law
 
 .include $ROOT/views/bgr/iref_law.spice
 
-* supplies, the bandgap's through its own ammeter
-VDD   VDD   0     {vdd}
-VSS   VSS   0     0
-VBGR  VDD   VDDB  0
+* supplies
+VDD   VDD   0  {vdd}
+VSS   VSS   0  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
@@ -19,12 +18,13 @@ xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
 
-xdut VDDB VSS VREF IREF bgr
+xdut VDD VSS VREF IREF bgr
 
 .control
 * every node, current and law of the solution, for wenrix.state
 op
 set filetype=ascii
+let idd_bgr = -i(VDD)
 write state.raw
 
 let vref_v  = v(VREF)

@@ -5,10 +5,9 @@ BGR supply rejection at f_psrr
 
 .include $ROOT/views/bgr/iref_law.spice
 
-* supplies, 1 V of ripple on VDD, the bandgap's through its own ammeter
-VDD   VDD   0     dc {vdd} ac 1
-VSS   VSS   0     0
-VBGR  VDD   VDDB  0
+* supplies, 1 V of ripple on VDD
+VDD   VDD   0  dc {vdd} ac 1
+VSS   VSS   0  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
@@ -19,7 +18,7 @@ xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
 
-xdut VDDB VSS VREF IREF bgr
+xdut VDD VSS VREF IREF bgr
 
 .csparam fpsrr = {f_psrr}
 
@@ -27,6 +26,7 @@ xdut VDDB VSS VREF IREF bgr
 * the operating point that the ac analysis linearises, for wenrix.state
 op
 set filetype=ascii
+let idd_bgr = -i(VDD)
 write state.raw
 
 ac lin 1 $&fpsrr $&fpsrr

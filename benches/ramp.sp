@@ -46,6 +46,7 @@ let vdda_dc  = 0
 let icore_dc = 0
 op
 set filetype=ascii
+let idd_bgr = i(VBGR)
 write state.raw
 let vdd_dc = v(VDD)
 if abs(vdd_dc - supply) gt 1e-6

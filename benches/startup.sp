@@ -5,13 +5,12 @@ BGR start-up on a supply ramp
 
 .include $ROOT/views/bgr/iref_law.spice
 
-* supply ramp, the bandgap's through its own ammeter
+* supply ramp
 * op takes the dc value and tran the waveform, so the DC solution is the one at
 * full VDD and the transient starts from 0 V. Without dc, op would take the
 * waveform's 0 V. The control section checks this on every run.
-VDD   VDD   0     dc {vdd} pwl(0 0 {t_start} {vdd})
-VSS   VSS   0     0
-VBGR  VDD   VDDB  0
+VDD   VDD   0  dc {vdd} pwl(0 0 {t_start} {vdd})
+VSS   VSS   0  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
@@ -22,7 +21,7 @@ xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
 
-xdut VDDB VSS VREF IREF bgr
+xdut VDD VSS VREF IREF bgr
 
 .csparam supply = {vdd}
 
@@ -37,6 +36,7 @@ let vref_dc = 0
 let iref_dc = 0
 op
 set filetype=ascii
+let idd_bgr = -i(VDD)
 write state.raw
 let vdd_dc = v(VDD)
 if abs(vdd_dc - supply) gt 1e-6

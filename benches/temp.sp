@@ -5,21 +5,23 @@ BGR temperature coefficient, box method
 
 .include $ROOT/views/bgr/iref_law.spice
 
-* supplies, the bandgap's through its own ammeter
-VDD   VDD   0     {vdd}
-VSS   VSS   0     0
-VBGR  VDD   VDDB  0
+* supplies
+VDD   VDD   0  {vdd}
+VSS   VSS   0  0
 
 * IREF load
 * The diode stands in for the TIA's bias mirror input.
 VIR   IREF  IRD  0
 xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 
+xdut VDD VSS VREF IREF bgr
+
 * law, into an ammeter
+* It comes after the cell. Placed before it, the changed node order led Newton
+* at tt 20 C to a false point (VREF 0.714 V, supply -4.70 mA, IREF 0.089 times
+* the law), which state_temp refused.
 xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
-
-xdut VDDB VSS VREF IREF bgr
 
 .control
 * One operating point at each temperature, each from the cell's nodeset: a
@@ -34,7 +36,8 @@ let vref_27_v = 0
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 27
   option temp = $t
   op
-  write state.raw
+  let idd_bgr = -i(VDD)
+write state.raw
   set appendwrite
   let value = v(VREF)
   if value lt const.vref_min_v

@@ -31,7 +31,7 @@ POINT = {
     "v(xdut.vb)":    0.72216,
     "v(xdut.vg)":    0.72893,
     "i(vdd)":        -52.881e-6,
-    "i(vbgr)":       52.881e-6,
+    "i(idd_bgr)":    52.881e-6,
     "i(vir)":        20.3364e-6,
     "i(vlaw)":       20.0103e-6,
 }
@@ -114,10 +114,10 @@ EDGE = 1e-6
     ({"v_xdut__vb": -0.1 - EDGE},          1),
     ({"v_xdut__vb": VDD + 0.1 - EDGE},     0),
     ({"v_xdut__vb": VDD + 0.1 + EDGE},     1),
-    ({"i_vbgr": 1e-12},                    0),
-    ({"i_vbgr": -1e-12},                   1),
-    ({"i_vbgr": 0.2e-3 * (1 - EDGE)},      0),
-    ({"i_vbgr": 0.2e-3 * (1 + EDGE)},      1),
+    ({"i_idd_bgr": 1e-12},                    0),
+    ({"i_idd_bgr": -1e-12},                   1),
+    ({"i_idd_bgr": 0.2e-3 * (1 - EDGE)},      0),
+    ({"i_idd_bgr": 0.2e-3 * (1 + EDGE)},      1),
     ({"i_vir": 20.0103e-6 * (0.5 + EDGE)}, 0),
     ({"i_vir": 20.0103e-6 * (0.5 - EDGE)}, 1),
     ({"i_vir": 20.0103e-6 * (2 - EDGE)},   0),
@@ -141,7 +141,7 @@ def test_node_window_follows_signoff_vdd(tmp_path):
 
 def test_every_broken_condition_counts(tmp_path):
     # F1's false point: VB at 2.98 V, -5.53 mA, IREF 0.08 times the law
-    false = point(v_xdut__vb=2.98, i_vbgr=-5.53e-3, i_vir=0.08 * 20.0103e-6)
+    false = point(v_xdut__vb=2.98, i_idd_bgr=-5.53e-3, i_vir=0.08 * 20.0103e-6)
     figures = judged(tmp_path, false)
     assert figures["state_broken"] == 3
     assert figures["state_node_v"] == pytest.approx(2.98)
@@ -168,7 +168,7 @@ def test_draw_sample_breaks_nodes_iref_and_vref(tmp_path):
 @pytest.mark.parametrize("changes, figure, worst", [
     (({"v_xdut__vb": 1.85}, {"v_xdut__vb": -0.08}), "state_node_v",     -0.08),
     (({"v_xdut__vb": 1.95}, {"v_xdut__vb": -0.2}),  "state_node_v",     -0.2),
-    (({"i_vbgr": 0.03e-3}, {"i_vbgr": 0.15e-3}),   "state_idd_ma",     0.03),
+    (({"i_idd_bgr": 0.03e-3}, {"i_idd_bgr": 0.15e-3}),   "state_idd_ma",     0.03),
     (({"i_vir": 20.0103e-6}, {"i_vir": 36.0185e-6}), "state_iref_ratio", 1.8),
     (({"v_vref": 1.20}, {"v_vref": 1.29}),         "state_vref_v",     1.29),
 ], ids=["node", "node_outside", "supply", "iref", "vref"])

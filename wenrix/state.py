@@ -11,8 +11,10 @@ from pathlib import Path
 
 RAW = "state.raw"
 
-# vectors that every bench of bgr writes with its operating points
-SUPPLY = "i(vbgr)"
+# vectors that every bench of bgr writes with its operating points: the
+# bandgap's own supply current, which the deck computes, IREF and the law
+# through their ammeters, and VREF
+SUPPLY = "i(idd_bgr)"
 IREF   = "i(vir)"
 LAW    = "i(vlaw)"
 VREF   = "v(vref)"
