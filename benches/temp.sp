@@ -14,14 +14,19 @@ VSS   VSS   0  0
 VIR   IREF  IRD  0
 xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 
-xdut VDD VSS VREF IREF bgr
-
 * law, into an ammeter
-* It comes after the cell. Placed before it, the changed node order led Newton
-* at tt 20 C to a false point (VREF 0.714 V, supply -4.70 mA, IREF 0.089 times
-* the law), which state_temp refused.
 xlaw  LAW   VSS  iref_law
 VLAW  LAW   0    0
+
+xdut VDD VSS VREF IREF bgr
+
+* Newton starts from a biased mirror
+* The cell's nodeset does not hold IREF, which Newton starts at 0 V. With the
+* law beside the cell and no nodeset here, tt 20 C settled at a false point
+* (VREF 0.714 V, supply -4.70 mA, IREF 0.089 times the law) that state_temp
+* refused, and with the law after the cell ss -35 C overflowed in a
+* res_xhigh_po body.
+.nodeset v(IREF)=0.7
 
 .control
 * One operating point at each temperature, each from the cell's nodeset: a
