@@ -317,12 +317,14 @@ def test_dc_solution_without_core_current_is_an_error(tmp_path, section):
 # ------------------------------------------------------------------------------
 # Each bench writes its operating points to state.raw, and wenrix.state judges
 # them as the bench's post line in signoff/bgr.toml runs it. One stub holds bgr
-# at F1's false point (VB 2.98 V, -5.53 mA, IREF 0.08 times the law), the other
-# at the draw's non-physical sample (VREF -2716.8 V, IREF 0.103 times the law).
-# Each breaks three conditions in every solution, and temp.sp solves 35.
+# at F1's false point (VB 2.98 V, -5.53 mA, IREF 0.08 times the law), which
+# breaks three conditions in every solution, the other at the draw's
+# non-physical sample (VREF -2716.8 V, -0.35 mA, IREF 0.103 times the law),
+# which breaks all four. temp.sp solves 35 points.
 
 STATE_BENCHES = ["bgr_op", "temp", "psrr", "startup", "bgr_loop", "ramp"]
 SOLUTIONS     = {"temp": 35}
+BROKEN        = {"bgr_false_state": 3, "bgr_draw_sample": 4}
 
 
 def state_of(folder, bench):
@@ -347,7 +349,7 @@ def test_false_point_breaks_the_state(tmp_path, section, bench, stub):
     simulate(tmp_path, section, bench, state_cells(bench, stub), **RAMP)
     status, figures = state_of(tmp_path, bench)
     assert status == 0
-    assert figures["state_broken"] == 3 * SOLUTIONS.get(bench, 1)
+    assert figures["state_broken"] == BROKEN[stub] * SOLUTIONS.get(bench, 1)
 
 
 def test_false_point_figures(tmp_path, section):

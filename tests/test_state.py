@@ -153,9 +153,10 @@ def test_every_broken_condition_counts(tmp_path):
     assert judged(tmp_path, POINT, false, false)["state_broken"] == 6
 
 
-def test_draw_sample_breaks_nodes_iref_and_vref(tmp_path):
-    figures = judged(tmp_path, point(v_vref=-2716.78, i_vir=(1 - 0.897) * 20.0103e-6))
-    assert figures["state_broken"] == 3
+def test_draw_sample_breaks_every_condition(tmp_path):
+    # sample 612210098 of the seed-20261221 draw
+    figures = judged(tmp_path, point(v_vref=-2716.78, i_idd_bgr=-0.350853e-3, i_vir=(1 - 0.897) * 20.0103e-6))
+    assert figures["state_broken"] == 4
     assert figures["state_node_v"] == pytest.approx(-2716.78)
     assert figures["state_vref_v"] == pytest.approx(-2716.78)
 

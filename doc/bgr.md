@@ -141,6 +141,47 @@ The predicted tempco at tt, the box of a parabola through the three points, is 3
 
 - **res_xhigh_po in ngspice:** the kit's model is a behavioural resistor whose voltage coefficient turns the resistance negative past some tens of volts. Newton's steps from zero can land there: the first op of the core put VB at −2668 V and drew 5.8 mA at ff 125 °C, a node held only by a res_xhigh_po and a capacitor ran away in a transient, and gmin stepping overflowed in the expression at some temperatures and mismatch samples. The design keeps res_xhigh_po for R1 and R2 only, and every other resistor is res_high_po, which the kit models as a plain resistor.
 - **Nodesets:** the schematic carries a nodeset of every node of the core chains and the amplifier at the tables' bias at tt 27 °C, which sizing.json lists under bias. The start-up bench's transient starts from 0 V and is not helped by them.
-- **gmin:** signoff/bgr.toml sets gmin = 1e-13, with which every operating point of every bench and mismatch sample reached the physical solution. With the default, the op at ss −40 °C settled at VREF = −2583 V and the temperature bench overflowed at some points, and with 1e-15 one temperature point at tt settled on a wrong solution. This setting was found by trial, and a change to the cell can need another.
+- **gmin:** signoff/bgr.toml sets gmin = 1e-13, with which every operating point of every bench and of the 30 fixed mismatch samples reached the physical solution. A random draw of 100 samples left one false point and one overflow (section 8). With the default, the op at ss −40 °C settled at VREF = −2583 V and the temperature bench overflowed at some points, and with 1e-15 one temperature point at tt settled on a wrong solution. This setting was found by trial, and a change to the cell can need another.
 - **Integration:** the start-up bench uses Gear integration, because the trapezoidal rule left IREF through its ammeter 1 to 2 % off the DC value at ss −40 °C while every node voltage agreed to seven digits.
 - **Temperature bench:** temp.sp solves one operating point every 5 °C, each from the nodeset, because a dc sweep of temperature stepped into the overflow at ss.
+
+## 8 Physical state
+
+A solution of the bandgap can sit inside the VREF and IREF windows while a node of the core is far beyond the rails and the supply current is reversed (Design review of the plan, section 4, F1). Every bench that instantiates bgr therefore writes the DC operating point that its figures come from to state.raw, as an ascii raw file, and `python3 -m wenrix.state` reads it as the bench's post script. It takes every vector of type voltage in the plot, so no list of nodes has to follow the sizing. The conditions that it judges in each solution are listed below, with the limits that the post script takes as arguments in signoff/bgr.toml.
+
+| Condition | Holds when |
+|---|---|
+| Nodes | every node voltage within −0.1 V and VDD + 0.1 V |
+| Supply | the bandgap's own supply current within 0 and 0.2 mA, twice the idd row |
+| IREF | IREF through VIR within 0.5 and 2 times the law through VLAW |
+| VREF | VREF within 1.15 and 1.30 V, the vref row's window |
+
+The figure state_broken is the number of broken conditions summed over the bench's solutions. The post script also prints the worst value of each quantity, the one with the least margin to its window (state_node_v, state_idd_ma, state_iref_ratio, state_vref_v), and a note that names each broken condition. A missing or garbled raw file, a plot that is not an operating point, a missing vector or another count of solutions than the bench solves is an error, and the run then gives no figure.
+
+The solutions that each bench writes are listed below.
+
+| Bench | Solutions | Supply current |
+|---|---|---|
+| op | the operating point | −i(VDD) |
+| temp | 35, one every 5 °C from −40 to 125 °C and 27 °C again | −i(VDD) |
+| psrr | an op before the ac analysis | −i(VDD) |
+| startup | the DC solution at full VDD that the ramp is compared with | −i(VDD) |
+| loop | an op before the two ac analyses | −i(VDD) |
+| ramp | the DC solution at full VDD | i(VBGR), an ammeter in the bandgap's own supply |
+
+The binding rows state_op, state_psrr, state_startup, state_loop and state_ramp hold state_broken at 0 at every corner at −40, 27 and 125 °C, state_temp at every corner, and state_mismatch on the 30 fixed mismatch samples of the op bench. Each is held on the schematic and stands in signoff/pending by name for the missing layout.
+
+`signoff run signoff/bgr.toml` on the tree of commit 2e68641 ended SIGNOFF OPEN with every state row met on the schematic. state_broken was 0 at every point of every bench and on all 30 samples. Over the nine points the supply current ran from 0.0370 to 0.0810 mA, IREF from 1.0046 to 1.0336 times the law and VREF from 1.2078 to 1.2146 V, and the worst node of every solution sat on a rail. On the 30 samples VREF ran from 1.159 to 1.258 V (sigma 25.5 mV) and IREF from −7.1 to +11.1 % of the law (sigma 5.0 %, sample 22 over).
+
+The random draw `signoff sim signoff/bgr.toml op --samples 100 --seed 20261221` on the same tree, at tt 27 °C, gave the samples below, which the state row refuses.
+
+| Sample | VREF (V) | IREF / law | Supply (mA) | state_broken | Reading |
+|---|---|---|---|---|---|
+| 612210057 | 1.787 | 40.2 | 6.40 | none printed | ngspice overflowed in the body of R2 during the first Newton step; the run is void, and the op it printed after gmin stepping has nodes at 2.8e15 V |
+| 612210098 | −2716.78 | 0.103 | −0.351 | 4 | false point, nodes at −5.6e15 V |
+| 612210032 | 1.139 | 0.896 | 0.047 | 1 | physical, VREF below its window |
+| 612210073 | 1.145 | 0.881 | 0.046 | 1 | physical, VREF below its window |
+
+Over the 98 samples other than 612210057 and 612210098, IREF had a sigma of 6.0 % with 10 outside ±10 % (−11.9 to +19.4 %), and VREF a sigma of 33 mV with 2 below 1.15 V and none above 1.30 V. The IREF spread stands in signoff/pending as wenrix:stretch:bgr_iref_mismatch.
+
+The temperature bench's starts are on a knife edge. With the law stand-in placed before the cell and no further nodeset, tt 20 °C settled at VREF = 0.714 V, a supply current of −4.70 mA and IREF at 0.089 times the law, which state_temp refused and which read as a tempco of 2497 ppm/°C. With the stand-in after the cell, ss −35 °C overflowed in the body of R1 and the run was void. temp.sp therefore holds IREF at the diode's bias with a nodeset of 0.7 V, with which all 105 points reached the physical solution in either order. Nodesets that follow the corner and temperature belong to the bandgap's second design.
