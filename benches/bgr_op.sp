@@ -21,7 +21,11 @@ VLAW  LAW   0    0
 xdut VDD VSS VREF IREF bgr
 
 .control
+* every node, current and law of the solution, for wenrix.state
 op
+set filetype=ascii
+let idd_bgr = -i(VDD)
+write state.raw
 
 let vref_v  = v(VREF)
 let iref_ua = i(VIR) * 1e6

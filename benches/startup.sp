@@ -3,6 +3,8 @@ BGR start-up on a supply ramp
 * benches/startup.sp        state and settling of VREF and IREF after a ramp
 * ==============================================================================
 
+.include $ROOT/views/bgr/iref_law.spice
+
 * supply ramp
 * op takes the dc value and tran the waveform, so the DC solution is the one at
 * full VDD and the transient starts from 0 V. Without dc, op would take the
@@ -15,6 +17,10 @@ VSS   VSS   0  0
 VIR   IREF  IRD  0
 xmd   IRD   IRD  VSS  VSS  sky130_fd_pr__nfet_01v8  w=5  l=1  m=2
 
+* law, into an ammeter
+xlaw  LAW   VSS  iref_law
+VLAW  LAW   0    0
+
 xdut VDD VSS VREF IREF bgr
 
 .csparam supply = {vdd}
@@ -24,10 +30,14 @@ xdut VDD VSS VREF IREF bgr
 .option method=gear
 
 .control
-* DC solution, kept in the constants plot across the transient
+* DC solution, written for wenrix.state and kept in the constants plot
+* across the transient
 let vref_dc = 0
 let iref_dc = 0
 op
+set filetype=ascii
+let idd_bgr = -i(VDD)
+write state.raw
 let vdd_dc = v(VDD)
 if abs(vdd_dc - supply) gt 1e-6
   echo error: the DC solution is at $&vdd_dc V, not at full VDD
