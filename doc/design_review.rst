@@ -362,3 +362,70 @@ early, doubled for 4 µs and with ramps from 1 ns to 1 ms, with VDDA never above
 the rail over 300 periods against the bench's three; and the supply current at every corner and scale. No
 layout or extraction was reviewed, the rail's noise was not simulated, and mismatch was sampled only at
 tt 27 °C and ss −40 °C on the hand-sized rail.
+
+6 Repairs after the third review
+================================
+
+A review of commit f97a4c7 planted small bugs, one at a time, in copies of the sizing and bench code, and a
+random mismatch draw of the bandgap left false points that read as figures. The third review of the plan
+(Design review of the plan, section 4) found the same hazard in F1. The findings T1, D1 and F1 are listed
+below in the form of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Eight planted bugs passed all 328 tests while changing a figure that the tool prints or a size that
+       it picks, and twelve further ones were named. Among them, the least gain step taken as the greatest,
+       the margin dropped from the sizer's judgement, one inverter counted in the supply current, the
+       bandgap amplifier's offset of the wrong sign (tempco 39.0 read as 82.7 ppm/°C) and tran.sp's DFT
+       over the first period. No test ran `size.size`, `size.predictions`, `bandgap.predict` or the
+       compensation bisection.
+     - high
+     - Tests with unequal values in both orders, values between each row's limit and its target, the
+       sizer's check with a simulator that prints nothing, the model against the schematic with the
+       wiring allowance, THD of known waveforms, and the bandgap's predictions run from the code. A small
+       sizing case (tests/cases/size_tt27.toml) runs the whole search with its ngspice check in about 2 s,
+       and its pick and figures are held against hand calculations and the check's own runs. The
+       bisection over Miller sides is a function of its own (`bandgap.least_side`).
+     - Each of the 20 bugs is a patch in tests/mutants/ that names the test that catches it.
+       `make mutants` on the tree of commit 32a1f4b applied each to a copy of the checkout and ran its
+       test there: 20 of 20 caught, each test passing without its bug. tests/test_mutants.py checks in
+       CI that every patch still applies and names a test that exists. The tests and figures are in
+       doc/size_tia.md, section 6.
+   * - D1
+     - `signoff sim signoff/bgr.toml op --samples 100 --seed 20261221` on the bgr schematic read sample
+       612210098 (VREF = −2716.78 V, IREF −89.7 % of the law) as figures, and sample 612210057 overflowed
+       in R2. Of the other 98, IREF had a sigma of 6.0 % with 10 outside ±10 %, and VREF 33 mV with 2
+       below 1.15 V.
+     - high
+     - A false operating point never reads as a figure: every bench of bgr prints state_broken, which the
+       binding rows hold at 0, state_mismatch on the 30 fixed samples among them. The IREF spread stays
+       open as wenrix:stretch:bgr_iref_mismatch for the bandgap's second design.
+     - The draw run again on commit 2e68641: 612210098 prints state_broken = 4, 612210057 is void with no
+       figure, and 612210032 and 612210073 print 1 (VREF 1.139 and 1.145 V, physical points below the
+       window). tests/test_bgr_benches.py runs a stub at the false sample through all six benches, and
+       tests/test_state.py holds the post script just past each limit (doc/bgr.md, section 8). Two
+       physical samples below 1.15 V show that VREF does not sit far inside its window under mismatch,
+       so state_mismatch would fail on such a sample in a larger draw.
+   * - F1
+     - Without its nodesets and with the default gmin, the landed bgr settled at ff 27 °C with VB = 2.98 V,
+       a supply current of −5.53 mA and IREF at 0.08 times the law, inside the plan's IREF window.
+     - high
+     - Every bench that instantiates bgr writes its operating points, and wenrix.state counts the broken
+       conditions: a node beyond −0.1 V or VDD + 0.1 V, a supply current outside 0 to 0.2 mA, IREF outside
+       0.5 to 2 times the law, VREF outside 1.15 to 1.30 V. The binding rows state_op, state_temp,
+       state_psrr, state_startup, state_loop, state_ramp and state_mismatch hold the count at 0. gmin =
+       1e-13 is set in signoff/bgr.toml, in the sizing's loop check and in the tests' bench helper.
+       Nodesets that follow corner and temperature are left to the bandgap's second design.
+     - tests/test_bgr_benches.py runs a stub at F1's point through all six benches (3 broken conditions
+       for each solution) and the landed cell through all six at tt 27 °C (none).
+       `signoff run signoff/bgr.toml` on commit 2e68641 met every state row on the schematic at every
+       point and sample. The row also refused a real false point of temp.sp at tt 20 °C (VREF 0.714 V,
+       −4.70 mA), which a nodeset of IREF at the diode's bias in the bench removed (doc/bgr.md, section 8).
