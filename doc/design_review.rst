@@ -395,8 +395,8 @@ below in the form of section 2.
        and its pick and figures are held against hand calculations and the check's own runs. The
        bisection over Miller sides is a function of its own (`bandgap.least_side`).
      - Each of the 20 bugs is a patch in tests/mutants/ that names the test that catches it.
-       `make mutants` on the tree of commit 32a1f4b applied each to a copy of the checkout and ran its
-       test there: 20 of 20 caught, each test passing without its bug. tests/test_mutants.py checks in
+       tests/mutants/run.py (`make mutants`) on the tree of commit 32a1f4b applied each to a copy of the
+       checkout and ran its test there: 20 of 20 caught, each test passing without its bug. tests/test_mutants.py checks in
        CI that every patch still applies and names a test that exists. The tests and figures are in
        doc/size_tia.md, section 6.
    * - D1

@@ -32,7 +32,7 @@ The make targets are listed below.
 
 ## 2 Sign-off
 
-The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml and the project's own rows in signoff/tia.toml. The TIA benches supply VDD only, feed IREF from a stand-in that follows the bandgap's law (views/bgr/iref_law.spice) and draw the bandgap's 0.1 mA budget from VDD. signoff/bgr.toml does the same for the bandgap against signoff/bgr.limits.toml and its own rows, on the schematic, since the bandgap has no layout in the first release. The TIA's run also plants each fault of signoff/tia.toml in a copy of the project and requires the check that it names to fail, the project's own layout checks included. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
+The project needs the `signoff` command on PATH. It runs the kit's DRC, Magic extraction and netgen LVS, extracts parasitics, runs the benches in benches/ on the extracted netlist at every corner and temperature, and holds each figure against the locked limits in signoff/tia.limits.toml and the project's own rows in signoff/tia.toml. The TIA benches supply VDD only, feed IREF from a stand-in that follows the bandgap's law (views/bgr/iref_law.spice) and draw the bandgap's 0.1 mA budget from VDD. signoff/bgr.toml does the same for the bandgap against signoff/bgr.limits.toml and its own rows, on the schematic, since the bandgap has no layout in the first release; each bench of the bandgap also prints a physical-state figure of its operating points (`python3 -m wenrix.state`), so that a false solution of the simulator never reads as a figure. The TIA's run also plants each fault of signoff/tia.toml in a copy of the project and requires the check that it names to fail, the project's own layout checks included. Only its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which CI prints.
 
 ## 3 Files
 
@@ -40,7 +40,7 @@ The repository holds the sources below. Nothing in build/ is committed.
 
 | Path | Holds |
 |---|---|
-| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the core's model), rail (the rail's model), size (the search), bandgap (the bandgap sizing), mismatch (the Pelgrom estimate of the dark offset), simulate, prediction, netlist, layout/, checks/ (the own layout checks) |
+| wenrix/ | the Python package: cli, kits, lut, tables, personick, bound, tia (the core's model), rail (the rail's model), size (the search), bandgap (the bandgap sizing), mismatch (the Pelgrom estimate of the dark offset), simulate, prediction, state (the physical-state figure of the bandgap's benches), netlist, layout/, checks/ (the own layout checks) |
 | wenrix/templates/ | jinja2 templates of the schematics and the IREF stand-in |
 | specs/ | tia.toml, the TIA's sizing input (margins, grid, rail, IREF law, parts and wiring allowance), and bgr.toml, the bandgap's |
 | views/tia/ | sizing.json (the sizes and predictions, written by `wenrix size tia`) and the schematics tia.spice, tia_core.spice and tia_rail.spice, rendered from it |
