@@ -144,6 +144,22 @@ The predicted tempco at tt, the box of a parabola through the three points, is 3
 - **gmin:** signoff/bgr.toml sets gmin = 1e-13, with which every operating point of every bench and of the 30 fixed mismatch samples reached the physical solution. A random draw of 100 samples left one false point and one overflow (section 8). With the default, the op at ss −40 °C settled at VREF = −2583 V and the temperature bench overflowed at some points, and with 1e-15 one temperature point at tt settled on a wrong solution. This setting was found by trial, and a change to the cell can need another.
 - **Integration:** the start-up bench uses Gear integration, because the trapezoidal rule left IREF through its ammeter 1 to 2 % off the DC value at ss −40 °C while every node voltage agreed to seven digits.
 - **Temperature bench:** temp.sp solves one operating point every 5 °C, each from the nodeset, because a dc sweep of temperature stepped into the overflow at ss.
+- **Ramp bench and the extracted tia:** the ramp bench solves bgr together with the extracted tia, and Magic names the pieces of the extracted nets differently from one extraction of the same GDS to the next, so the order of the equations changes from run to run. The CI run of commit 35e0934 voided ramp at tt 125 °C: direct Newton failed, dynamic gmin stepping overflowed in the body of R1 ("out of range for ^"), and true gmin stepping then reached the physical point, but the error line voids the run. Its op was solved again at all nine points on 50 netlists with the device lines of each subcircuit shuffled by fixed seeds, and on the CI's and one local extraction. The table below gives the runs with an error or a false point.
+
+| Deck variant | Op runs | With an error | False point |
+|---|---|---|---|
+| ramp.sp as committed (ammeters on the bgr side, law stand-in) | 450 | 3 | 0 |
+| ramp.sp of commit 0c72cb2 (no ammeters, no stand-in) | 450 | 2 | 0 |
+| tia behind its own ammeter, bgr straight on VDD | 450 | 2 | 0 |
+| KLU in place of SPARSE | 378 | 2 | 1 |
+| gmin = 1e-14 | 252 | 0 | 2 (VREF 2.829 and −1307 V) |
+| gmin = 1e-12 | 198 | 13 | 0 |
+| spice3 gmin stepping (gminsteps = 10) | 198 | 9 | 0 |
+| source stepping only (gminsteps = 0) | 198 | 1 | 13 (VREF 0.322 V) |
+| rshunt = 1e12 | 198 | 0 | 1 (VREF 1.788 V) |
+| nodesets of 1.6 V on RAIL and VDDA | 198 | 13 | 0 |
+
+No variant was better than the committed deck within these counts, so the deck stays as it is. With about 3 voided runs in 450, a sign-off run of its nine points is voided about once in 17 runs. Nodesets that follow the corner and temperature belong to the bandgap's second design.
 
 ## 8 Physical state
 
