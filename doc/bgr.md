@@ -151,9 +151,9 @@ The predicted tempco at tt, the box of a parabola through the three points, is 3
 | ramp.sp as committed (ammeters on the bgr side, law stand-in) | 450 | 3 | 0 |
 | ramp.sp of commit 0c72cb2 (no ammeters, no stand-in) | 450 | 2 | 0 |
 | tia behind its own ammeter, bgr straight on VDD | 450 | 2 | 0 |
-| KLU in place of SPARSE | 378 | 2 | 1 |
+| KLU in place of SPARSE | 378 | 2 | 1 (VREF 0.696 V) |
 | gmin = 1e-14 | 252 | 0 | 2 (VREF 2.829 and −1307 V) |
-| gmin = 1e-12 | 198 | 13 | 0 |
+| gmin = 1e-12 | 198 | 13 | 1 (VREF 0.696 V) |
 | spice3 gmin stepping (gminsteps = 10) | 198 | 9 | 0 |
 | source stepping only (gminsteps = 0) | 198 | 1 | 13 (VREF 0.322 V) |
 | rshunt = 1e12 | 198 | 0 | 1 (VREF 1.788 V) |
