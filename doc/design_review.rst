@@ -429,3 +429,16 @@ below in the form of section 2.
        `signoff run signoff/bgr.toml` on commit 2e68641 met every state row on the schematic at every
        point and sample. The row also refused a real false point of temp.sp at tt 20 °C (VREF 0.714 V,
        −4.70 mA), which a nodeset of IREF at the diode's bias in the bench removed (doc/bgr.md, section 8).
+   * - D2
+     - The CI run of commit 35e0934 voided the ramp bench at tt 125 °C: dynamic gmin stepping overflowed
+       in the body of R1 before true gmin stepping reached the physical point. The extracted tia's nets
+       are named differently by each extraction, so the order of the equations, and with it the path of
+       Newton's method, changes from run to run. On 450 orders the op failed 3 times, and the deck of
+       commit 0c72cb2, before the physical-state figure, 2 times.
+     - high
+     - None yet. Nine deck variants (other gmin values, gmin and source stepping, KLU, rshunt, nodesets
+       on the rail, the ammeters moved) did no better, and several reached false points. Nodesets that
+       follow the corner and temperature are left to the bandgap's second design, and until then about
+       one sign-off run in 17 is voided at one ramp point.
+     - doc/bgr.md, section 7, with each variant and its counts. The bandgap's second design is to hold
+       the ramp op on reordered netlists.
