@@ -42,7 +42,7 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65
   option temp = $t
   op
   let idd_bgr = -i(VDD)
-write state.raw
+  write state.raw
   set appendwrite
   let value = v(VREF)
   if value lt const.vref_min_v
